@@ -1,0 +1,163 @@
+"""Write and search pattern of the array bench.
+
+Run from the project root as `python3 -m benches.array_pattern`. It writes
+benches/array_stimulus.spice (the input sources) and benches/array_expected.txt
+(the cycle list with the MATCH word expected after each cycle).
+"""
+
+from pathlib import Path
+
+from measure.array import BITS, WORDS, Cycle, reference
+
+PERIOD = 10e-9
+SETUP = 0.5e-9
+HOLD = 0.3e-9
+EDGE = 100e-12
+RESET_RELEASE = 7.5e-9
+# the bus turns to the complement of the next value this far into a cycle, while the latches are closed
+TURN = 8e-9
+
+BENCHES = Path(__file__).resolve().parent
+STIMULUS = BENCHES / "array_stimulus.spice"
+EXPECTED = BENCHES / "array_expected.txt"
+ORIGIN = "python3 -m benches.array_pattern"
+
+# Words 2j and 2j+1 differ in one bit, so a search for one is a one-bit miss of the other.
+STORED = [
+    0x8886, 0x8887, 0x2909, 0x2929, 0x6FB2, 0x6BB2, 0x2777, 0xA777,
+    0x16D4, 0x16DC, 0xDD90, 0xDDD0, 0xD049, 0xD249, 0x4FED, 0x5FED,
+]
+# No nibble of a stored word equals the key's or its complement's, so both keys miss all four SMLs of every word.
+KEY = 0xC35A
+MASK = (1 << BITS) - 1
+
+
+def check():
+    for first in range(WORDS):
+        for second in range(first + 1, WORDS):
+            distance = bin(STORED[first] ^ STORED[second]).count("1")
+            assert distance == 1 if second == first + 1 and first % 2 == 0 else distance >= 4, (first, second)
+    pair_bits = {(STORED[2 * pair] ^ STORED[2 * pair + 1]).bit_length() - 1 for pair in range(WORDS // 2)}
+    assert {bit // 4 for bit in pair_bits} == {0, 1, 2, 3}
+    for word in STORED:
+        for segment in range(BITS // 4):
+            nibble = word >> 4 * segment & 0xF
+            assert nibble not in (KEY >> 4 * segment & 0xF, ~KEY >> 4 * segment & 0xF)
+
+
+def operations():
+    """One (note, rst_n, we, se, addr, din, power) a cycle; None where an input does not matter."""
+    cycles = [("reset", 0, 0, 0, None, None, 0)]
+    cycles += [("write", 1, 1, 0, word, STORED[word], 0) for word in range(WORDS)]
+    cycles += [("search", 1, 0, 1, None, STORED[word], 0) for word in range(WORDS)]
+
+    # a one-bit neighbour that matches nothing, then written and found at once
+    near = STORED[11] ^ 1 << 2
+    cycles += [
+        ("idle", 1, 0, 0, None, None, 0),
+        ("neighbour", 1, 0, 1, None, near, 0),
+        ("write", 1, 1, 0, 11, near, 0),
+        ("search", 1, 0, 1, None, near, 0),
+    ]
+
+    # Word 12 already holds the data, so a search that wrongly ran beside the write would show as a hit.
+    cycles += [
+        ("write_and_search", 1, 1, 1, 3, STORED[12], 0),
+        ("search", 1, 0, 1, None, STORED[12], 0),
+    ]
+
+    # all-miss power cycles, the first one left out of the average
+    cycles += [("all_miss", 1, 0, 1, None, KEY ^ MASK * (count % 2), int(count > 0)) for count in range(6)]
+    cycles += [("idle", 1, 0, 0, None, None, 0)]
+    return cycles
+
+
+def bit_streams(cycles):
+    """Per input pin, the level wanted in each cycle's window, or None."""
+    streams = {"we": [], "se": []}
+    streams.update({f"addr{bit}": [] for bit in range(4)})
+    streams.update({f"din{bit}": [] for bit in range(BITS)})
+    for note, rst_n, we, se, addr, din, power in cycles:
+        streams["we"].append(we)
+        streams["se"].append(se)
+        for bit in range(4):
+            streams[f"addr{bit}"].append(None if addr is None else addr >> bit & 1)
+        for bit in range(BITS):
+            streams[f"din{bit}"].append(None if din is None else din >> bit & 1)
+    return streams
+
+
+def transitions(levels):
+    """Times and new levels of one input. A level is valid from SETUP before CLK falls to HOLD after,
+    and is the complement outside that window; an input that does not matter keeps what it had."""
+    first = next((level for level in levels if level is not None), 0)
+    start = 1 - first
+    events = []
+    current = start
+    for index, level in enumerate(levels):
+        if level is None:
+            continue
+        fall = index * PERIOD + PERIOD / 2
+        for when, wanted in ((fall - PERIOD / 2 - (PERIOD - TURN), 1 - level), (fall - SETUP, level), (fall + HOLD, 1 - level)):
+            if wanted != current and when > 0:
+                events.append((when, wanted))
+                current = wanted
+    return start, events
+
+
+def held(levels):
+    """The level each cycle's window actually sees, for the cycle list."""
+    start, events = transitions(levels)
+    seen = []
+    for index in range(len(levels)):
+        window = index * PERIOD + PERIOD / 2
+        level = start
+        for when, wanted in events:
+            if when <= window:
+                level = wanted
+        seen.append(level)
+    return seen
+
+
+def pwl(name, start, events, stop):
+    points = [(0.0, start)]
+    for when, level in events:
+        points += [(when - EDGE / 2, 1 - level), (when + EDGE / 2, level)]
+    points.append((stop, points[-1][1]))
+    words = [f"{when * 1e9:.3f}n {'{vdd}' if level else '0'}" for when, level in points]
+    lines = [f"v{name} source_{name} 0 pwl("]
+    for index in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[index:index + 6]))
+    lines[-1] += ")"
+    return lines
+
+
+def main():
+    check()
+    cycles = operations()
+    stop = len(cycles) * PERIOD
+    streams = bit_streams(cycles)
+
+    lines = [f"* generated by {ORIGIN}, do not edit", ""]
+    lines += pwl("rst_n", 0, [(RESET_RELEASE, 1)], stop)
+    for name, levels in streams.items():
+        lines += pwl(name, *transitions(levels), stop)
+    STIMULUS.write_text("\n".join(lines) + "\n")
+
+    seen = {name: held(levels) for name, levels in streams.items()}
+    rows = []
+    for index, (note, rst_n, we, se, addr, din, power) in enumerate(cycles):
+        addr = sum(seen[f"addr{bit}"][index] << bit for bit in range(4))
+        din = sum(seen[f"din{bit}"][index] << bit for bit in range(BITS))
+        rows.append(Cycle(index, rst_n, we, se, addr, din, 0, power, note))
+    matches = reference(rows)
+
+    table = [f"# generated by {ORIGIN}, do not edit", f"period_ns {PERIOD * 1e9:g}",
+             "cycle rst_n we se addr din match power note"]
+    for row, match in zip(rows, matches):
+        table.append(f"{row.index} {row.rst_n} {row.we} {row.se} {row.addr} {row.din:04x} {match:04x} {row.power} {row.note}")
+    EXPECTED.write_text("\n".join(table) + "\n")
+
+
+if __name__ == "__main__":
+    main()

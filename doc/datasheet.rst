@@ -1,0 +1,100 @@
+Peatag datasheet
+================
+
+Peatag is a 16-word by 16-bit binary CAM hard macro on IHP SG13G2 for the
+tag array of a TLB. It writes one word or searches all sixteen in each cycle
+of a 100 MHz clock, and returns one MATCH bit per word. It runs from a single
+supply of 1.08 to 1.32 V over -40 to 85 C, uses only sg13_lv devices and needs
+no trim.
+
+Operation
+---------
+
+One CLK period is one operation, chosen by the inputs latched when CLK falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - WE
+     - SE
+     - operation
+   * - 1
+     - x
+     - write DIN into word ADDR (a write wins over a search)
+   * - 0
+     - 1
+     - search all words for DIN
+   * - 0
+     - 0
+     - idle, every line stays precharged
+
+While CLK is high the input latches are open, the MML and FML of every word
+are precharged to VDD, every SML is held at ground and both search lines of
+every column are low. When CLK falls the inputs are held, PRE falls, and EVAL
+puts the key on the search lines after a non-overlap gap. A word with a
+mismatched bit pulls its FML low and raises MISS. After CLK rises, EVAL and
+the word lines fall, a short capture pulse loads the MATCH latches with SEARCH
+and not MISS, and only then do the input latches open and PRE rise.
+
+MATCH is captured just after the CLK rising edge that ends a search and is
+held for the whole next cycle. It reads 0 after a write or an idle cycle.
+RST_N clears the control and MATCH latches asynchronously.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - 100 MHz clock, high half precharge, low half evaluate or write
+   * - RST_N
+     - input
+     - asynchronous clear of the control and MATCH latches, active low
+   * - WE, SE
+     - input
+     - write and search enables, latched at CLK falling
+   * - ADDR[3:0]
+     - input
+     - write address, latched at CLK falling
+   * - DIN[15:0]
+     - input
+     - write data or search key, latched at CLK falling
+   * - MATCH[15:0]
+     - output
+     - one bit per word, valid through the cycle after the search
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Timing
+------
+
+Every input is sampled by a transparent latch that closes when CLK falls.
+The word-line enable and EVAL are delayed inside the macro until the latched
+address has passed the decoder and the latched key has reached the search-line
+drivers, so an input that meets the setup time below can never pulse a wrong
+word line or drive a stale search line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - note
+   * - clock period
+     - 10 ns
+     - 50% duty cycle
+   * - input setup to CLK falling
+     - 0.5 ns
+     - DIN, ADDR, WE, SE
+   * - input hold after CLK falling
+     - 0.3 ns
+     - DIN, ADDR, WE, SE
+
+The array testbench drives every input valid only inside this window and with
+its complement outside it, at every corner.

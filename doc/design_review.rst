@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was worked by hand from the
+kit's models, Liberty and process specification. The plan carries every fix,
+and the last column names the bench row or the open item that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 26 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - critical
+     - tt, all-miss search with the key alternating. Kit flip-flops on the 38
+       inputs and outputs cost about 2.0 pJ a search, and with the PRE wire,
+       the MISS nets and the driver internals the macro reaches 420 to
+       510 uW against the 400 uW limit.
+     - Inputs are held in kit latches (sg13g2_dlhq_1, sg13g2_dlhrq_1) and
+       MATCH is captured by latches opened by a short pulse. The budget was
+       rebuilt at 3.0 pJ (300 uW).
+     - ``power`` row on the array bench at tt, with the supply of each block
+       group printed beside it (``power_array_uw`` and the rest).
+   * - R2
+     - critical
+     - ss_cold, all four SMLs missed. With the real SML and MML loads the
+       balance voltage is 0.35 to 0.39 VDD, so the SMLs sit at the pull-down
+       threshold and the word reads as a hit.
+     - Share and pull-down devices at L = 0.5 um. The MML carries a kit
+       capacitor so that C_MML is at least 3.5 C_SML and the all-miss
+       balance stays near 0.47 VDD.
+     - All-four-SML and all-sixteen cases of the word bench (``errors`` at
+       every corner, ``mismatch_errors`` in 50 samples at ss_cold and
+       ff_hot), ``refill_swing`` row.
+   * - R3
+     - major
+     - ff_hot, all-miss. A pull-down sized for delay adds 3 to 5 fF of gate
+       to each SML and the refill swing reaches 0.64 to 0.66 VDD against
+       0.65.
+     - Pull-down sized first, SML budgeted at 8.5 fF, MML capacitor as in R2.
+     - ``refill_swing`` row at every corner. Judged on the schematic until
+       the word row is drawn (open item ``word_row_layout``).
+   * - R4
+     - major
+     - ss_cold, one miss. The share transistor is a source follower, so the
+       SML gives the pull-down only 0.05 to 0.13 V of overdrive in the first
+       nanosecond and the delay reaches 2.45 to 2.6 ns.
+     - L = 0.5 um, the FML step budgeted from the SML waveform, the search
+       line counted with its X nodes, design target 2.0 ns at ss_cold.
+     - ``match_delay`` row at every corner, ``match_delay_slow`` stretch row,
+       and the SML and FML waveforms of the word bench in the README.
+   * - R5
+     - major
+     - An idle or write cycle leaves FML high and MISS low, so MATCH would
+       read 1 on every word. WE and SE both high would write and evaluate
+       at once.
+     - SEARCH = SE and not WE drives PRE and EVAL. The MATCH latches capture
+       SEARCH and not MISS of the ending cycle. RST_N clears them.
+     - Array bench cycles with idle, write, write-then-search and WE with SE
+       between searches, MATCH checked after every cycle (``function_typical``
+       and ``function`` rows).
+   * - R6
+     - major
+     - ff_hot, a matching word between two missing rows. Side coupling from a
+       neighbour's FML or MML drops the matched FML to 0.5 to 0.7 VDD, and a
+       schematic with wire capacitance to ground cannot show it.
+     - VDD and VSS rails on both edges of every row, shared with the
+       neighbours, and only quiet lines beside the SMLs and the FML.
+     - Extracted three-row tile at ff_hot. Not built yet (open item
+       ``three_row_tile``).
+   * - R7
+     - minor
+     - PRE rising within 50 ps of EVAL falling leaves the far search line
+       high while the precharge is on, which costs about 0.3 pJ a search. A
+       new key reaching a driver before EVAL falls pulses the other search
+       line in every word.
+     - Fixed order after CLK rises: EVAL and WL fall, the capture pulse, then
+       the input latches open and PRE rises once the far search line is
+       below 0.2 V.
+     - Array bench prints ``gap_eval_latch_ns``, ``gap_wl_latch_ns`` and
+       ``gap_sl_pre_ns`` at every corner, and the ``power`` row.
+   * - R8
+     - minor
+     - Stretch, ss_cold at 0.95 V, all-miss. A balance of 0.42 VDD leaves
+       about 1 uA in four pull-downs and the FML needs 6.5 to 7.4 ns.
+     - Follows from R2. It stays a stretch row.
+     - ``low_supply`` stretch row on the word bench.
+   * - R9
+     - major
+     - CI time. With flip-flops an array corner takes about 15.5 minutes and a
+       fault aimed at an array row adds 78 core-minutes, too much for a
+       2-core machine.
+     - Latches, a pattern of about 42 cycles, planted circuit faults aimed at
+       word rows only.
+     - ``.ci/run`` prints the wall time of each configuration, and the README
+       records it with its run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 26 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - S1
+     - major
+     - ss_cold, a write to word 4 whose ADDR arrives just inside the latch
+       setup time while the latched ADDR is 3. The latch and the decoder are
+       still settling when WLEN rises, so WL3 pulses and the data goes into
+       word 3. In a search, a late key bit lets EVAL drive the stale search
+       line briefly, and the floating SML then discharges a matching word's
+       FML. A bench that changes its inputs early in the high half passes.
+     - Setup (0.5 ns) and hold (0.3 ns) to CLK falling are specified in the
+       datasheet for every input. WLEN and EVAL rise only after the latch
+       and decoder paths settle from data that arrived at the setup limit.
+     - The array bench drives every input valid only from the setup limit to
+       the hold limit and its complement outside that window, at every
+       corner (``function`` row, and the project's ``input_window`` row on
+       stray word-line pulses). Output constraints for the self-test
+       controller's flow are an open item (``bist_controller``).
+
+Cases worked that held
+----------------------
+
+These cases were worked through the plan and held. They need no fix, and the
+named run shows them.
+
+* Leakage at ff_hot and fs_hot over the 5 ns window droops the matched FML
+  by 20 to 40 mV and lifts the SMLs by 15 to 30 mV (``match_hold`` and
+  ``errors`` at fs_hot on the word bench).
+* A write at sf_cold with mismatch keeps an access-to-pull-up strength ratio
+  of about 1.4 at 3.2 sigma over 800 cells (``function`` row at sf_cold).
+* The pull-down's offset (about 7 mV sigma) is small against 0.15 to 0.25 V
+  of one-miss overdrive (``mismatch_errors`` and ``mismatch_match_level``).
+* Slow and hot, and fast and hot at 1.08 V, are no worse than the binding
+  corners (the crossings run, open item ``crossings_run``).
+* A write followed at once by a search of the same word, back-to-back writes
+  and idle cycles between searches are consistent once R5 is fixed (array
+  bench).

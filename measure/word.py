@@ -1,0 +1,100 @@
+import os
+import sys
+
+from measure import waves
+
+DATA = "word.dat"
+
+# search cases in bench order, with whether the word must miss
+CASES = [
+    ("match", False),
+    ("sml0", True),
+    ("sml1", True),
+    ("sml2", True),
+    ("sml3", True),
+    ("two_sml", True),
+    ("four_sml", True),
+    ("all_bits", True),
+]
+
+# MISS is read this long before PRE rises, as the capture latch would
+SAMPLE_LEAD = 0.1e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def windows(data, half):
+    """Evaluate windows, PRE falling to PRE rising, one per search cycle."""
+    found = []
+    start = 0.0
+    while True:
+        fall = data.crossing("v(pre)", half, "fall", after=start)
+        if fall is None:
+            break
+        rise = data.crossing("v(pre)", half, "rise", after=fall)
+        if rise is None:
+            raise MeasureError(f"PRE falls at {fall * 1e9:.2f} ns and never rises again")
+        found.append((fall, rise))
+        start = rise
+    if len(found) != len(CASES):
+        raise MeasureError(f"{len(found)} search windows in the data, {len(CASES)} expected")
+    return found
+
+
+def figures(data):
+    vdd = data.minimum("v(vdd)", data.time[0], data.time[-1])
+    if not vdd > 0.5:
+        raise MeasureError(f"supply reads {vdd:.3f} V")
+    half = vdd / 2
+    result = {}
+    delays = {}
+    droops = {}
+    errors = 0
+    for (name, miss), (fall, rise) in zip(CASES, windows(data, half)):
+        missed = data.at("v(miss)", rise - SAMPLE_LEAD) > half
+        errors += missed != miss
+        droops[name] = (vdd - data.minimum("v(xword.mml)", fall, rise)) / vdd
+        if miss:
+            crossing = data.crossing("v(xword.fml)", half, "fall", after=fall, before=rise)
+            delays[name] = None if crossing is None else crossing - fall
+        else:
+            result["fml_match_frac"] = data.minimum("v(xword.fml)", fall, rise) / vdd
+
+    one_miss = [delays[f"sml{segment}"] for segment in range(4)]
+    for segment, delay in enumerate(one_miss):
+        if delay is not None:
+            result[f"delay_sml{segment}_ns"] = delay * 1e9
+    for name in ("two_sml", "four_sml", "all_bits"):
+        if delays[name] is not None:
+            result[f"delay_{name}_ns"] = delays[name] * 1e9
+    if None not in one_miss:
+        result["match_delay_ns"] = max(one_miss) * 1e9
+    result["refill_swing_frac"] = max(droops["four_sml"], droops["all_bits"])
+    result["errors"] = errors
+    missing = [name for name, delay in delays.items() if delay is None]
+    return result, missing
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        result, missing = figures(waves.load(os.path.join(folder, DATA)))
+    except (waves.WaveError, MeasureError) as error:
+        print(f"word: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    # a miss whose FML never falls has no delay, so the run must not pass on it
+    if missing:
+        print(f"word: FML never crosses VDD/2 in {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

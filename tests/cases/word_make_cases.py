@@ -1,0 +1,103 @@
+"""Writes the synthetic word-bench waveforms in this folder.
+
+Run from the project root: python3 tests/cases/word_make_cases.py
+"""
+
+import os
+
+import numpy as np
+
+VDD = 1.2
+EDGE = 0.1e-9
+NAMES = ["time", "v(clk)", "v(pre)", "v(preb)", "v(eval)", "v(xword.mml)", "v(xword.sml0)",
+         "v(xword.sml1)", "v(xword.sml2)", "v(xword.sml3)", "v(xword.fml)", "v(miss)", "v(vdd)"]
+CASES = ["match", "sml0", "sml1", "sml2", "sml3", "two_sml", "four_sml", "all_bits"]
+FOLDER = os.path.dirname(os.path.abspath(__file__))
+
+
+def steps(start_level, changes):
+    """Breakpoints of a signal that ramps over EDGE at each (time, level)."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, new in changes:
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    return points
+
+
+def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8):
+    """delays in ns per miss case, droops as a fraction of VDD per case."""
+    pre, fml, mml = [], [], []
+    for index, name in enumerate(CASES[:windows]):
+        fall = (5 + 10 * index) * 1e-9
+        rise = fall + 5e-9
+        pre += [(fall, 0.0), (rise, VDD)]
+        mml += [(fall + 0.2e-9, VDD * (1 - droops.get(name, 0.0))), (rise + 0.5e-9, VDD)]
+        if name == "match":
+            fml += [(fall + 4e-9, VDD * match_floor), (rise, VDD)]
+        else:
+            # both PRE and FML ramp over EDGE, so their midpoints are the delay apart
+            fml += [(fall + delays[name] * 1e-9, 0.0), (rise, VDD)]
+    stop = (10 * windows + 8) * 1e-9
+    signals = {
+        "v(pre)": steps(VDD, pre),
+        "v(xword.mml)": steps(VDD, mml),
+        "v(xword.fml)": steps(VDD, fml),
+        "v(vdd)": [(0.0, VDD)],
+    }
+    if inverted_pre:
+        signals["v(pre)"] = [(time, VDD - level) for time, level in signals["v(pre)"]]
+    grid = sorted({0.0, stop} | {time for points in signals.values() for time, _ in points})
+    grid = np.array(grid)
+
+    def sample(points):
+        times = np.array([time for time, _ in points] + [stop])
+        levels = np.array([level for _, level in points] + [points[-1][1]])
+        return np.interp(grid, times, levels)
+
+    columns = {name: sample(points) for name, points in signals.items()}
+    columns["v(preb)"] = VDD - columns["v(pre)"]
+    columns["v(clk)"] = columns["v(pre)"]
+    columns["v(eval)"] = columns["v(preb)"]
+    columns["v(miss)"] = VDD - columns["v(xword.fml)"]
+    for segment in range(4):
+        columns[f"v(xword.sml{segment})"] = np.zeros_like(grid)
+    columns["time"] = grid
+    return columns
+
+
+def write(name, columns, names=NAMES):
+    with open(os.path.join(FOLDER, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[key] for key in names)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+OTHERS = {"two_sml": 0.7, "four_sml": 1.5, "all_bits": 0.5}
+
+if __name__ == "__main__":
+    write("word_known.dat", waveforms(
+        {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
+        {"four_sml": 0.5, "all_bits": 0.25}))
+    write("word_rising.dat", waveforms(
+        {"sml0": 0.6, "sml1": 0.7, "sml2": 0.8, "sml3": 1.3, **OTHERS},
+        {"four_sml": 0.3, "all_bits": 0.55}))
+    write("word_falling.dat", waveforms(
+        {"sml0": 1.3, "sml1": 0.8, "sml2": 0.7, "sml3": 0.6, **OTHERS},
+        {"four_sml": 0.55, "all_bits": 0.3}))
+    # a full match that droops below VDD/2 reads as a miss
+    write("word_false_miss.dat", waveforms(
+        {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
+        {"four_sml": 0.5, "all_bits": 0.25}, match_floor=0.3))
+    write("word_swapped_pre.dat", waveforms(
+        {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
+        {"four_sml": 0.5, "all_bits": 0.25}, inverted_pre=True))
+    write("word_seven_windows.dat", waveforms(
+        {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
+        {"four_sml": 0.5}, windows=7))
+    write("word_no_fml.dat", waveforms(
+        {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
+        {"four_sml": 0.5, "all_bits": 0.25}),
+        [name for name in NAMES if name != "v(xword.fml)"])
+    with open(os.path.join(FOLDER, "word_garbled.dat"), "w") as handle:
+        handle.write(" ".join(NAMES) + "\n0 1.2 1.2\n1e-9 1.2 oops 0 0 0 0 0 0 0 0 0 0\n")

@@ -1,0 +1,226 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import array_pattern
+from measure import array
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PATTERN = CASES / "array_cycles.txt"
+VDD = 1.2
+NS = 1e-9
+RAMP = 0.1 * NS
+
+# LATCH opens 1 ns after CLK rises in the synthetic runs; the gaps are counted back from there
+LATCH_OPENS = 1.0 * NS
+CURRENTS = {"array": 10e-6, "sl": 20e-6, "bl": 30e-6, "timing": 40e-6, "io": 50e-6}
+
+
+def step(points, when, level):
+    """Add a ramp centred on `when` to a list of (time, value) points."""
+    points += [(when - RAMP / 2, points[-1][1]), (when + RAMP / 2, level)]
+
+
+def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=None, drop=None, no_eval_fall=None):
+    """Ideal waveforms of the named vectors for a cycle list, with chosen gaps and faults."""
+    eval_gaps, wl_gaps, sl_gaps = eval_gaps or {}, wl_gaps or {}, sl_gaps or {}
+    stop = (len(cycles) + 1) * period
+    signals = {"v(clk)": [(0.0, VDD)], "v(xcore.eval)": [(0.0, 0.0)], "v(xcore.latch)": [(0.0, VDD)],
+               "v(xcore.pre)": [(0.0, VDD)]}
+    signals.update({f"v(match{word})": [(0.0, 0.0)] for word in range(array.WORDS)})
+    signals.update({f"v(xcore.wl{word})": [(0.0, 0.0)] for word in range(array.WORDS)})
+    for line in ("sl", "slb"):
+        signals.update({f"v(xcore.{line}{bit})": [(0.0, 0.0)] for bit in range(array.BITS)})
+
+    for cycle in cycles:
+        start, fall, end = cycle.index * period, cycle.index * period + period / 2, (cycle.index + 1) * period
+        step(signals["v(clk)"], fall, 0.0)
+        step(signals["v(clk)"], end, VDD)
+        step(signals["v(xcore.latch)"], fall + 0.1 * NS, 0.0)
+        step(signals["v(xcore.latch)"], end + LATCH_OPENS, VDD)
+        if cycle.search:
+            step(signals["v(xcore.pre)"], fall + 0.2 * NS, 0.0)
+            if cycle.index != no_eval_fall:
+                step(signals["v(xcore.eval)"], fall + 0.5 * NS, VDD)
+                step(signals["v(xcore.eval)"], end + LATCH_OPENS - eval_gaps.get(cycle.index, 0.5 * NS), 0.0)
+            last = end + 0.3 * NS
+            for bit in range(array.BITS):
+                line = "sl" if cycle.din >> bit & 1 else "slb"
+                points = signals[f"v(xcore.{line}{bit})"]
+                points += [(fall + 0.6 * NS, 0.0), (fall + 0.7 * NS, VDD)]
+                # a straight fall from VDD to zero in 120 ps passes 0.2 V after 100 ps
+                below = end + 0.3 * NS + 0.01 * NS * bit
+                points += [(below - 0.1 * NS, VDD), (below + 0.02 * NS, 0.0)]
+                last = max(last, below)
+            step(signals["v(xcore.pre)"], last + sl_gaps.get(cycle.index, 0.4 * NS), VDD)
+        if cycle.write:
+            name = f"v(xcore.wl{cycle.addr})"
+            step(signals[name], fall + 0.6 * NS, VDD)
+            step(signals[name], end + LATCH_OPENS - wl_gaps.get(cycle.index, 0.6 * NS), 0.0)
+        planted = (wrong or {}).get(cycle.index, 0)
+        match = cycle.match ^ (planted if planted != "half" else 0)
+        for word in range(array.WORDS):
+            level = VDD * (match >> word & 1)
+            if planted == "half" and word == 0:
+                level = VDD / 2
+            step(signals[f"v(match{word})"], end + 0.5 * NS, level)
+    for points in signals.values():
+        points.append((stop, points[-1][1]))
+
+    power = [cycle.index for cycle in cycles if cycle.power]
+    for name, current in CURRENTS.items():
+        signals[f"v(vdd_{name})"] = [(0.0, VDD), (stop, VDD)]
+        # ten times the current in the middle of every other cycle, which the average must leave out
+        points = [(0.0, -current)]
+        for cycle in cycles:
+            if cycle.index not in power:
+                middle = (cycle.index + 0.5) * period
+                points += [(middle - NS, -current), (middle - NS + RAMP, -10 * current),
+                           (middle + NS, -10 * current), (middle + NS + RAMP, -current)]
+        points.append((stop, -current))
+        signals[f"i(v{name})"] = points
+
+    for name in drop or ():
+        del signals[name]
+    times = np.unique(np.concatenate([[when for when, _ in points] for points in signals.values()]))
+    columns = [times] + [np.interp(times, *zip(*points)) for points in signals.values()]
+    return ["time", *signals], np.column_stack(columns)
+
+
+def write_run(folder, names, rows):
+    with open(folder / array.DATA, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.12e")
+    return folder
+
+
+def run(tmp_path, pattern=PATTERN, **faults):
+    period, cycles = array.read_pattern(pattern)
+    write_run(tmp_path, *synthetic(cycles, period, **faults))
+    return array.measure(tmp_path, pattern)
+
+
+def cycle(index, we=0, se=0, addr=0, din=0, rst_n=1):
+    return array.Cycle(index, rst_n, we, se, addr, din, 0, 0, "")
+
+
+def filled():
+    return [cycle(word, we=1, addr=word, din=0x1000 + word) for word in range(array.WORDS)]
+
+
+def test_reference_searches_and_write_wins():
+    cycles = filled()
+    cycles += [cycle(16, se=1, din=0x1003), cycle(17, we=1, se=1, addr=9, din=0x1003), cycle(18, se=1, din=0x1003),
+               cycle(19, se=1, din=0x2000)]
+    assert array.reference(cycles)[16:] == [0x0008, 0x0000, 0x0208, 0x0000]
+
+
+def test_reference_reads_zero_after_idle_write_and_reset():
+    cycles = filled()
+    cycles += [cycle(16, se=1, din=0x1001), cycle(17), cycle(18, we=1, addr=1, din=0x1001),
+               cycle(19, se=1, din=0x1001, rst_n=0), cycle(20, se=1, din=0x1001)]
+    assert array.reference(cycles)[16:] == [0x0002, 0, 0, 0, 0x0002]
+
+
+def test_reference_refuses_a_search_before_every_word_is_written():
+    with pytest.raises(array.MeasureError):
+        array.reference(filled()[:15] + [cycle(15, se=1, din=0x1000)])
+
+
+def test_clean_run_gives_known_figures(tmp_path):
+    figures = run(tmp_path)
+    assert figures["errors"] == 0
+    for name, current in CURRENTS.items():
+        assert figures[f"power_{name}_uw"] == pytest.approx(current * VDD * 1e6, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(180.0, rel=1e-3)
+    assert figures["gap_eval_latch_ns"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["gap_wl_latch_ns"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["gap_sl_pre_ns"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_planted_wrong_bit_is_caught(tmp_path):
+    assert run(tmp_path, wrong={19: 1 << 3})["errors"] == 1
+
+
+def test_match_between_the_thresholds_is_wrong(tmp_path):
+    assert run(tmp_path, wrong={17: "half"})["errors"] == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.3), (0.3, 0.7)])
+def test_smallest_gaps_in_either_order(tmp_path, first, second):
+    figures = run(tmp_path, eval_gaps={17: first * NS, 19: second * NS}, wl_gaps={3: first * NS, 18: second * NS},
+                  sl_gaps={21: first * NS, 22: second * NS})
+    assert figures["gap_eval_latch_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["gap_wl_latch_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["gap_sl_pre_ns"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_late_latch_gives_a_negative_gap(tmp_path):
+    figures = run(tmp_path, eval_gaps={19: -0.2 * NS})
+    assert figures["gap_eval_latch_ns"] == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_missing_vector_fails(tmp_path):
+    period, cycles = array.read_pattern(PATTERN)
+    write_run(tmp_path, *synthetic(cycles, period, drop=["v(xcore.wl5)"]))
+    with pytest.raises(array.MeasureError):
+        array.measure(tmp_path, PATTERN)
+
+
+def test_missing_edge_fails(tmp_path):
+    with pytest.raises(array.MeasureError):
+        run(tmp_path, no_eval_fall=19)
+
+
+def test_short_run_fails(tmp_path):
+    period, cycles = array.read_pattern(PATTERN)
+    names, rows = synthetic(cycles, period)
+    write_run(tmp_path, names, rows[rows[:, 0] < 200 * NS])
+    with pytest.raises(array.MeasureError):
+        array.measure(tmp_path, PATTERN)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(array.MeasureError):
+        array.measure(tmp_path, PATTERN)
+    (tmp_path / array.DATA).write_text((CASES / "array_garbled.dat").read_text())
+    with pytest.raises(array.MeasureError):
+        array.measure(tmp_path, PATTERN)
+
+
+def test_stale_pattern_fails(tmp_path):
+    stale = tmp_path / "stale.txt"
+    text = PATTERN.read_text()
+    assert " 3333 0008 " in text
+    stale.write_text(text.replace(" 3333 0008 ", " 3333 0000 "))
+    with pytest.raises(array.MeasureError):
+        array.read_pattern(stale)
+
+
+def test_command_fails_without_data(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "measure.array"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_generated_files_are_current(tmp_path, monkeypatch):
+    monkeypatch.setattr(array_pattern, "STIMULUS", tmp_path / "stimulus.spice")
+    monkeypatch.setattr(array_pattern, "EXPECTED", tmp_path / "expected.txt")
+    array_pattern.main()
+    assert (tmp_path / "stimulus.spice").read_text() == (ROOT / "benches" / "array_stimulus.spice").read_text()
+    assert (tmp_path / "expected.txt").read_text() == (ROOT / "benches" / "array_expected.txt").read_text()
+
+
+def test_bench_pattern_ends_with_alternating_misses():
+    period, cycles = array.read_pattern(ROOT / "benches" / "array_expected.txt")
+    assert 42 <= len(cycles) <= 48
+    misses = [cycle for cycle in cycles if cycle.note == "all_miss"]
+    assert len(misses) >= 6 and all(cycle.search and cycle.match == 0 for cycle in misses)
+    assert all(second.din == first.din ^ 0xFFFF for first, second in zip(misses, misses[1:]))
+    assert [cycle.index for cycle in cycles if cycle.power] == [cycle.index for cycle in misses[1:]]
