@@ -353,7 +353,7 @@ xlpre 0 pre 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=60
 xlpreb_mml vdd preb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=15
 xlpreb_fml vdd preb vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 m=15
 cwpre pre 0 184f
-cwpreb preb 0 184f
+cwpreb preb 0 32f ; 130 um from the timing block to the row ends, and 15 stubs
 
 * the slow corners find no operating point, so the run starts from rest with the
 * cells holding the complement; a search can then only pass if the write of the
@@ -369,7 +369,7 @@ cwpreb preb 0 184f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(vdd)
-tran 20p 113n uic
+tran 20p 113n 0 200p uic
 wrdata word.dat v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(vdd)
 .endc
 .end

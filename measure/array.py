@@ -23,6 +23,7 @@ DATA = "array.dat"
 # MATCH is read this far into the cycle that holds it, just before the next capture
 SAMPLE = 0.95
 SEARCH_LINE_LOW = 0.2  # volts
+WORD_LINE_STRAY = 0.2  # volts
 
 
 class MeasureError(Exception):
@@ -192,6 +193,21 @@ def gaps(data, cycles, rises, falls):
     return min(eval_latch), min(wl_latch), min(sl_pre)
 
 
+def stray_word_lines(data, cycles, falls):
+    """Word lines that rise above 0.2 V in a cycle that does not write their word."""
+    stray = 0
+    for cycle in cycles[:-1]:
+        start, stop = falls[cycle.index], falls[cycle.index + 1]
+        for word in range(WORDS):
+            if cycle.write and word == cycle.addr:
+                continue
+            peak = data.maximum(f"v(xcore.wl{word})", start, stop)
+            if peak > WORD_LINE_STRAY:
+                stray += 1
+                print(f"cycle {cycle.index} ({cycle.note}): WL{word} reached {peak:.2f} V", file=sys.stderr)
+    return stray
+
+
 def measure(folder, pattern=PATTERN):
     """Every figure of the bench as {name: value}. Raises MeasureError when one cannot be measured."""
     period, cycles = read_pattern(pattern)
@@ -206,6 +222,7 @@ def measure(folder, pattern=PATTERN):
         figures["power_uw"] = sum(power.values()) * 1e6
         figures.update({f"power_{name}_uw": value * 1e6 for name, value in power.items()})
         eval_latch, wl_latch, sl_pre = gaps(data, cycles, rises, falls)
+        figures["stray_wl"] = stray_word_lines(data, cycles, falls)
     except waves.WaveError as error:
         raise MeasureError(str(error)) from error
     figures["gap_eval_latch_ns"] = eval_latch * 1e9

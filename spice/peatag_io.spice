@@ -7,8 +7,7 @@
 + MATCH14 MATCH15 VDD VSS
 
 * data latches
-* dlhq_1 drives its D line directly (two driver inputs and about 100 um of wire) and still settles
-* before EVAL rises at ss_cold, so no buffer is spent on the 16 lines
+* each one is placed below its own column beside its two drivers, so its D line is about 10 um long
 xdin0 D0 DIN0 LATCH VDD VSS sg13g2_dlhq_1
 xdin1 D1 DIN1 LATCH VDD VSS sg13g2_dlhq_1
 xdin2 D2 DIN2 LATCH VDD VSS sg13g2_dlhq_1
@@ -93,39 +92,41 @@ xwlnand15 WLN15 WLEN LOW3 HIGH3 VDD VSS sg13g2_nand3_1
 xwlinv15 WL15 WLN15 VDD VSS sg13g2_inv_2
 
 * match latches
-* MATCH is the complement of MISS in a search and 0 after any other cycle. Minimum cells, each
-* output drives one latch or one port.
-xmatchd0 MATCHD0 MISS0 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch0 MATCH0 MATCHD0 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd1 MATCHD1 MISS1 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch1 MATCH1 MATCHD1 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd2 MATCHD2 MISS2 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch2 MATCH2 MATCHD2 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd3 MATCHD3 MISS3 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch3 MATCH3 MATCHD3 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd4 MATCHD4 MISS4 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch4 MATCH4 MATCHD4 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd5 MATCHD5 MISS5 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch5 MATCH5 MATCHD5 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd6 MATCHD6 MISS6 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch6 MATCH6 MATCHD6 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd7 MATCHD7 MISS7 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch7 MATCH7 MATCHD7 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd8 MATCHD8 MISS8 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch8 MATCH8 MATCHD8 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd9 MATCHD9 MISS9 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch9 MATCH9 MATCHD9 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd10 MATCHD10 MISS10 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch10 MATCH10 MATCHD10 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd11 MATCHD11 MISS11 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch11 MATCH11 MATCHD11 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd12 MATCHD12 MISS12 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch12 MATCH12 MATCHD12 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd13 MATCHD13 MISS13 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch13 MATCH13 MATCHD13 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd14 MATCHD14 MISS14 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch14 MATCH14 MATCHD14 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatchd15 MATCHD15 MISS15 SEARCH VDD VSS sg13g2_nor2b_1
-xmatch15 MATCH15 MATCHD15 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+* MISS is captured directly and MATCH is formed after the latches, so a run of misses toggles nothing
+* past the latch inputs. The ending cycle's SEARCH is held in its own latch beside them, which gives
+* MATCH = 0 after reset and after any cycle that was not a search.
+xmiss0 MISSQ0 MISS0 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch0 MATCH0 MISSQ0 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss1 MISSQ1 MISS1 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch1 MATCH1 MISSQ1 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss2 MISSQ2 MISS2 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch2 MATCH2 MISSQ2 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss3 MISSQ3 MISS3 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch3 MATCH3 MISSQ3 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss4 MISSQ4 MISS4 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch4 MATCH4 MISSQ4 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss5 MISSQ5 MISS5 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch5 MATCH5 MISSQ5 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss6 MISSQ6 MISS6 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch6 MATCH6 MISSQ6 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss7 MISSQ7 MISS7 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch7 MATCH7 MISSQ7 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss8 MISSQ8 MISS8 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch8 MATCH8 MISSQ8 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss9 MISSQ9 MISS9 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch9 MATCH9 MISSQ9 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss10 MISSQ10 MISS10 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch10 MATCH10 MISSQ10 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss11 MISSQ11 MISS11 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch11 MATCH11 MISSQ11 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss12 MISSQ12 MISS12 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch12 MATCH12 MISSQ12 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss13 MISSQ13 MISS13 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch13 MATCH13 MISSQ13 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss14 MISSQ14 MISS14 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch14 MATCH14 MISSQ14 SEARCHQ VDD VSS sg13g2_nor2b_1
+xmiss15 MISSQ15 MISS15 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
+xmatch15 MATCH15 MISSQ15 SEARCHQ VDD VSS sg13g2_nor2b_1
+xsearchq SEARCHQ SEARCH CAPTURE RST_N VDD VSS sg13g2_dlhrq_1 ; drives 16 gate inputs along the match latches
 
 .ends

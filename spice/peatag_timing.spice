@@ -24,10 +24,10 @@ xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_4 ; 22 latch gates and about 100 um of
 xwindow WINDOW CK1 CK3 VDD VSS sg13g2_nand2_1 ; minimum, two gate loads
 
 * precharge
-xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_2 ; drives a buf_16 and an inverter
-xprebuf PRE PRESET VDD VSS sg13g2_buf_16 ; about 270 fF of row wire and reset gates
-xpreinv PRESETN PRESET VDD VSS sg13g2_inv_2 ; drives the PREB buf_16 input
-xprebbuf PREB PRESETN VDD VSS sg13g2_buf_16 ; about 260 fF of row wire and precharge gates
+xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_2 ; drives the buf_8 input and an inverter
+xprebuf PRE PRESET VDD VSS sg13g2_buf_8 ; about 200 fF of row wire and 64 reset gates, the smallest buffer that keeps 100 ps before EVAL at ff_hot
+xpreinv PRESETN PRESET VDD VSS sg13g2_inv_1 ; minimum, one buf_4 input
+xprebbuf PREB PRESETN VDD VSS sg13g2_buf_4 ; PREB runs only to the row ends, 22 fF of wire and 32 precharge gates
 
 * evaluate
 * EVAL waits for PRE low and PREB high at the drivers and then for one delay cell, which covers the

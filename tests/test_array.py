@@ -26,7 +26,8 @@ def step(points, when, level):
     points += [(when - RAMP / 2, points[-1][1]), (when + RAMP / 2, level)]
 
 
-def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=None, drop=None, no_eval_fall=None):
+def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=None, drop=None, no_eval_fall=None,
+              glitch=None):
     """Ideal waveforms of the named vectors for a cycle list, with chosen gaps and faults."""
     eval_gaps, wl_gaps, sl_gaps = eval_gaps or {}, wl_gaps or {}, sl_gaps or {}
     stop = (len(cycles) + 1) * period
@@ -62,6 +63,8 @@ def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=
             name = f"v(xcore.wl{cycle.addr})"
             step(signals[name], fall + 0.6 * NS, VDD)
             step(signals[name], end + LATCH_OPENS - wl_gaps.get(cycle.index, 0.6 * NS), 0.0)
+        for word, peak in (glitch or {}).get(cycle.index, ()):
+            signals[f"v(xcore.wl{word})"] += [(fall + 0.6 * NS, 0.0), (fall + 0.7 * NS, peak), (fall + 0.8 * NS, 0.0)]
         planted = (wrong or {}).get(cycle.index, 0)
         match = cycle.match ^ (planted if planted != "half" else 0)
         for word in range(array.WORDS):
@@ -135,12 +138,18 @@ def test_reference_refuses_a_search_before_every_word_is_written():
 def test_clean_run_gives_known_figures(tmp_path):
     figures = run(tmp_path)
     assert figures["errors"] == 0
+    assert figures["stray_wl"] == 0
     for name, current in CURRENTS.items():
         assert figures[f"power_{name}_uw"] == pytest.approx(current * VDD * 1e6, rel=1e-3)
     assert figures["power_uw"] == pytest.approx(180.0, rel=1e-3)
     assert figures["gap_eval_latch_ns"] == pytest.approx(0.5, abs=1e-3)
     assert figures["gap_wl_latch_ns"] == pytest.approx(0.6, abs=1e-3)
     assert figures["gap_sl_pre_ns"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_word_line_pulse_of_another_word_is_stray(tmp_path):
+    figures = run(tmp_path, glitch={3: [(5, 0.3)], 19: [(0, 1.2), (7, 0.1)]})
+    assert figures["stray_wl"] == 2
 
 
 def test_planted_wrong_bit_is_caught(tmp_path):

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each note records a design failure met while the first cut was built, with
+its cause and its fix. Figures name the run that produced them.
+
+Capture pulse too short
+-----------------------
+
+A capture pulse built from the difference of three minimum delay cells was
+about 130 ps wide and never reached VDD/2 at the MATCH latch gates, so no
+result was captured. The pulse width is now set by a longer delay cell
+(sg13g2_dlygate4sd3_1) and the gap after it by a second one
+(sg13g2_dlygate4sd2_1). The pulse is 250 to 305 ps wide over the five
+corners in the timing block's own hand-run testbench.
+
+Input latches closing late
+--------------------------
+
+LATCH taken from the buffered clock fell 296 ps after CLK at ss_cold, at the
+0.3 ns hold limit. The NAND that makes LATCH now takes the CLK pin directly,
+and LATCH falls 151 ps after CLK at ss_cold in the same testbench.
+
+No operating point at the slow and fast corners
+-----------------------------------------------
+
+At ss_cold and ff_hot the DC operating point of the word and timing
+testbenches failed both gmin and source stepping. The cross-coupled stores
+and the latches have no preferred state, so the solver found none. The word
+testbench now starts from ``uic`` with ``.ic`` on the store nodes, and the
+stored pattern is then overwritten by a real write cycle, so a write that did
+not happen would show as search errors. Note that ngspice silently turns a
+failed operating point into a transient one, so a testbench must never take a
+result from the first cycle.
+
+FML wire load without a node
+----------------------------
+
+The fml cell first had no FML port, so the 64 um FML wire load in the word
+could only be hung on an expanded inner node name. The cell now brings FML
+out as a port, and peatag_word loads it like any other row wire.
+
+PREB loaded as a row wire
+-------------------------
+
+The first word and testbench netlists loaded PREB with 72 um of wire in every
+row, as if it ran the row like PRE. Both devices on PREB (the MML and FML
+precharge) sit at the row end, so PREB only runs up the right edge with a
+short stub into each row. The word now carries a 4 um stub, and the wire
+load that the timing block drives on PREB in the word testbench fell from
+184 fF to 32 fF.
+
+Simulation time
+---------------
+
+The word testbench took 360 to 415 s a corner with ``reltol=1e-4`` and a
+maximum step equal to the 20 ps print step, which would have made the
+106 word runs of a full sign-off about 11 core-hours. With a 200 ps maximum
+step and the SPICE default ``reltol=1e-3`` a run takes about 100 s, and the
+ss_cold match delay moved from 1.996 ns to 1.994 ns (hand runs of the same
+deck, ss_cold).
+
+MML keeper above its charge budget
+----------------------------------
+
+The keeper must hold the MML of a matching word, but on an all-miss search it
+stays on for the whole window. Its feedback inverter cannot turn it off at
+ss_cold, because an MML resting at about 0.62 VDD leaves the inverter's pMOS
+below threshold (0.41 V against 0.57 V). The keeper is therefore made weak by
+a 16 um long limiter in series with the switch. Its charge over the window is
+still about 26% of the all-miss refill charge at ss_cold (word testbench,
+earlier capacitor size), against the 10% budget of the plan. Most of it is the
+limiter's own channel charge. The refill swing is taken as the lowest MML
+voltage in the window, so the keeper cannot hide it. The open fix is a keeper
+switched off by the word's own result.
+
+PRE to EVAL gap above budget
+----------------------------
+
+EVAL waits until PRE is low and PREB is high at the drivers and then for one
+delay cell, which is the shortest that leaves 100 ps at the far word at
+ff_hot (145 ps there). The gap is 437 ps at ss_cold against the 0.15 ns of
+the delay budget, which adds about 0.29 ns to the ss_cold match delay. The
+match delay still meets its limit at every corner. Sensing PRE at the far
+word would remove the corner spread, at the cost of a return wire.
