@@ -217,102 +217,103 @@ cwblb15 blb15 0 10.2f
 
 * the other 15 words on each search line: one transmission gate, assumed on so the
 * line also charges that word's X node and share-transistor gate
+.param share_w=0.35u ; M in cam_cell
 xlsl0n sl0 vdd x_sl0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl0p sl0 0 x_sl0 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl0m 0 x_sl0 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl0m 0 x_sl0 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb0n slb0 vdd x_slb0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb0p slb0 0 x_slb0 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb0m 0 x_slb0 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb0m 0 x_slb0 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl1n sl1 vdd x_sl1 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl1p sl1 0 x_sl1 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl1m 0 x_sl1 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl1m 0 x_sl1 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb1n slb1 vdd x_slb1 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb1p slb1 0 x_slb1 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb1m 0 x_slb1 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb1m 0 x_slb1 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl2n sl2 vdd x_sl2 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl2p sl2 0 x_sl2 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl2m 0 x_sl2 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl2m 0 x_sl2 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb2n slb2 vdd x_slb2 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb2p slb2 0 x_slb2 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb2m 0 x_slb2 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb2m 0 x_slb2 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl3n sl3 vdd x_sl3 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl3p sl3 0 x_sl3 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl3m 0 x_sl3 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl3m 0 x_sl3 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb3n slb3 vdd x_slb3 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb3p slb3 0 x_slb3 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb3m 0 x_slb3 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb3m 0 x_slb3 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl4n sl4 vdd x_sl4 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl4p sl4 0 x_sl4 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl4m 0 x_sl4 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl4m 0 x_sl4 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb4n slb4 vdd x_slb4 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb4p slb4 0 x_slb4 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb4m 0 x_slb4 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb4m 0 x_slb4 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl5n sl5 vdd x_sl5 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl5p sl5 0 x_sl5 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl5m 0 x_sl5 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl5m 0 x_sl5 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb5n slb5 vdd x_slb5 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb5p slb5 0 x_slb5 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb5m 0 x_slb5 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb5m 0 x_slb5 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl6n sl6 vdd x_sl6 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl6p sl6 0 x_sl6 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl6m 0 x_sl6 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl6m 0 x_sl6 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb6n slb6 vdd x_slb6 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb6p slb6 0 x_slb6 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb6m 0 x_slb6 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb6m 0 x_slb6 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl7n sl7 vdd x_sl7 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl7p sl7 0 x_sl7 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl7m 0 x_sl7 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl7m 0 x_sl7 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb7n slb7 vdd x_slb7 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb7p slb7 0 x_slb7 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb7m 0 x_slb7 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb7m 0 x_slb7 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl8n sl8 vdd x_sl8 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl8p sl8 0 x_sl8 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl8m 0 x_sl8 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl8m 0 x_sl8 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb8n slb8 vdd x_slb8 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb8p slb8 0 x_slb8 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb8m 0 x_slb8 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb8m 0 x_slb8 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl9n sl9 vdd x_sl9 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl9p sl9 0 x_sl9 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl9m 0 x_sl9 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl9m 0 x_sl9 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb9n slb9 vdd x_slb9 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb9p slb9 0 x_slb9 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb9m 0 x_slb9 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb9m 0 x_slb9 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl10n sl10 vdd x_sl10 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl10p sl10 0 x_sl10 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl10m 0 x_sl10 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl10m 0 x_sl10 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb10n slb10 vdd x_slb10 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb10p slb10 0 x_slb10 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb10m 0 x_slb10 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb10m 0 x_slb10 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl11n sl11 vdd x_sl11 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl11p sl11 0 x_sl11 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl11m 0 x_sl11 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl11m 0 x_sl11 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb11n slb11 vdd x_slb11 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb11p slb11 0 x_slb11 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb11m 0 x_slb11 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb11m 0 x_slb11 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl12n sl12 vdd x_sl12 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl12p sl12 0 x_sl12 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl12m 0 x_sl12 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl12m 0 x_sl12 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb12n slb12 vdd x_slb12 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb12p slb12 0 x_slb12 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb12m 0 x_slb12 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb12m 0 x_slb12 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl13n sl13 vdd x_sl13 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl13p sl13 0 x_sl13 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl13m 0 x_sl13 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl13m 0 x_sl13 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb13n slb13 vdd x_slb13 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb13p slb13 0 x_slb13 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb13m 0 x_slb13 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb13m 0 x_slb13 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl14n sl14 vdd x_sl14 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl14p sl14 0 x_sl14 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl14m 0 x_sl14 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl14m 0 x_sl14 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb14n slb14 vdd x_slb14 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb14p slb14 0 x_slb14 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb14m 0 x_slb14 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb14m 0 x_slb14 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlsl15n sl15 vdd x_sl15 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlsl15p sl15 0 x_sl15 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl15m 0 x_sl15 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlsl15m 0 x_sl15 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 xlslb15n slb15 vdd x_slb15 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlslb15p slb15 0 x_slb15 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb15m 0 x_slb15 0 0 sg13_lv_nmos w=0.70u l=0.5u ng=1 m=15
+xlslb15m 0 x_slb15 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
 
 * the other 15 words on each bitline: one access nMOS, word line low
 xlbl0 bl0 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
@@ -351,7 +352,7 @@ xlblb15 blb15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 * the other 15 words on PRE and PREB: four SML resets, two precharge pMOS and the row wire
 xlpre 0 pre 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=60
 xlpreb_mml vdd preb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=15
-xlpreb_fml vdd preb vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 m=15
+xlpreb_fml vdd preb vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 m=15
 cwpre pre 0 184f
 cwpreb preb 0 32f ; 130 um from the timing block to the row ends, and 15 stubs
 

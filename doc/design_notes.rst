@@ -67,12 +67,28 @@ The keeper must hold the MML of a matching word, but on an all-miss search it
 stays on for the whole window. Its feedback inverter cannot turn it off at
 ss_cold, because an MML resting at about 0.62 VDD leaves the inverter's pMOS
 below threshold (0.41 V against 0.57 V). The keeper is therefore made weak by
-a 16 um long limiter in series with the switch. Its charge over the window is
-still about 26% of the all-miss refill charge at ss_cold (word testbench,
-earlier capacitor size), against the 10% budget of the plan. Most of it is the
-limiter's own channel charge. The refill swing is taken as the lowest MML
-voltage in the window, so the keeper cannot hide it. The open fix is a keeper
-switched off by the word's own result.
+a 16 um long limiter in series with the switch. Its charge over the window
+was about 26% of the all-miss refill charge at ss_cold (word testbench, first
+sizes), against the 10% budget of the plan, and its inverter drew crowbar
+current (about 27 uA over the array at tt) while the MML rested at the
+balance voltage. The inverter's pMOS is now 0.15/4.0 um, so it draws 83 nA at
+0.66 V (DC check at tt) and the limiter alone sets the keeper current
+(0.33 uA at 0.66 V, tt). The keeper's share of the refill charge was not
+measured again. The refill swing is taken as the lowest MML voltage in the
+window, so the keeper cannot hide it. The open fix is a keeper switched off
+by the word's own result.
+
+Search energy of the share transistor
+-------------------------------------
+
+The array run at tt drew 203 uW in the search-line drivers against about
+111 uW budgeted. Each rising search line carried about 62 fF, mostly the X
+node of every mismatching cell, whose load is the gate of the share
+transistor. M went from W = 0.7 um to 0.35 um (L = 0.5 um kept) and the
+driver chain was halved, which cut the driver energy in the word's power
+testbench from 3.10 pJ to 2.01 pJ a search. The ss_cold match delay rose from
+1.98 ns to 2.24 ns, inside the 2.5 ns limit, and the 2.0 ns stretch row at
+ss_cold is given up for it.
 
 PRE to EVAL gap above budget
 ----------------------------

@@ -208,9 +208,10 @@ cblb14 BLB14 VSS 10.2f
 cblb15 BLB15 VSS 10.2f
 
 * control wires
-* PRE and PREB climb 60 um up the left edge to the rows, whose own runs are in the word
+* PRE climbs 60 um up the left edge to the rows, whose own runs are in the word
 cpre PRE VSS 10.2f
-cpreb PREB VSS 10.2f
+* PREB reaches only the precharge devices at the row ends, 130 um along the bottom and up the right edge
+cpreb PREB VSS 22.1f
 * 100 um along the driver strip below the columns
 ceval EVAL VSS 17f
 cwen WEN VSS 17f
@@ -218,28 +219,29 @@ cwen WEN VSS 17f
 cwlen WLEN VSS 10.2f
 cwrite WRITE VSS 10.2f
 * 100 um across the latches and to the match latches at the right end of the rows
-clatch LATCH VSS 17f
 ccapture CAPTURE VSS 17f
 csearch SEARCH VSS 17f
+* the same 100 um and 72 um more along the data latches below the columns
+clatch LATCH VSS 29.2f
 
 * latched data
-* 100 um from the input latches to the drivers of each column
-cd0 D0 VSS 17f
-cd1 D1 VSS 17f
-cd2 D2 VSS 17f
-cd3 D3 VSS 17f
-cd4 D4 VSS 17f
-cd5 D5 VSS 17f
-cd6 D6 VSS 17f
-cd7 D7 VSS 17f
-cd8 D8 VSS 17f
-cd9 D9 VSS 17f
-cd10 D10 VSS 17f
-cd11 D11 VSS 17f
-cd12 D12 VSS 17f
-cd13 D13 VSS 17f
-cd14 D14 VSS 17f
-cd15 D15 VSS 17f
+* 10 um from each data latch to the two drivers of its column
+cd0 D0 VSS 1.7f
+cd1 D1 VSS 1.7f
+cd2 D2 VSS 1.7f
+cd3 D3 VSS 1.7f
+cd4 D4 VSS 1.7f
+cd5 D5 VSS 1.7f
+cd6 D6 VSS 1.7f
+cd7 D7 VSS 1.7f
+cd8 D8 VSS 1.7f
+cd9 D9 VSS 1.7f
+cd10 D10 VSS 1.7f
+cd11 D11 VSS 1.7f
+cd12 D12 VSS 1.7f
+cd13 D13 VSS 1.7f
+cd14 D14 VSS 1.7f
+cd15 D15 VSS 1.7f
 .ends
 
 .subckt peatag CLK RST_N WE SE ADDR0 ADDR1 ADDR2 ADDR3

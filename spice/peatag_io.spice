@@ -38,7 +38,7 @@ xse SEQ SE LATCH RST_N VDD VSS sg13g2_dlhrq_1 ; smallest latch with clear, one g
 
 * a write wins over a search
 xsearch SEARCHI WRITE SEQ VDD VSS sg13g2_nor2b_1 ; drives only the buffer
-xsearchbuf SEARCH SEARCHI VDD VSS sg13g2_buf_2 ; 16 match gates, the precharge gate and about 100 um of wire
+xsearchbuf SEARCH SEARCHI VDD VSS sg13g2_buf_2 ; about 100 um of wire to the precharge gate and the SEARCHQ latch
 
 * predecoder
 * minimum gates, each drives four nand3 inputs
@@ -93,40 +93,56 @@ xwlinv15 WL15 WLN15 VDD VSS sg13g2_inv_2
 
 * match latches
 * MISS is captured directly and MATCH is formed after the latches, so a run of misses toggles nothing
-* past the latch inputs. The ending cycle's SEARCH is held in its own latch beside them, which gives
-* MATCH = 0 after reset and after any cycle that was not a search.
-xmiss0 MISSQ0 MISS0 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch0 MATCH0 MISSQ0 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss1 MISSQ1 MISS1 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch1 MATCH1 MISSQ1 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss2 MISSQ2 MISS2 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch2 MATCH2 MISSQ2 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss3 MISSQ3 MISS3 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch3 MATCH3 MISSQ3 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss4 MISSQ4 MISS4 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch4 MATCH4 MISSQ4 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss5 MISSQ5 MISS5 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch5 MATCH5 MISSQ5 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss6 MISSQ6 MISS6 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch6 MATCH6 MISSQ6 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss7 MISSQ7 MISS7 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch7 MATCH7 MISSQ7 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss8 MISSQ8 MISS8 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch8 MATCH8 MISSQ8 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss9 MISSQ9 MISS9 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch9 MATCH9 MISSQ9 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss10 MISSQ10 MISS10 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch10 MATCH10 MISSQ10 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss11 MISSQ11 MISS11 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch11 MATCH11 MISSQ11 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss12 MISSQ12 MISS12 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch12 MATCH12 MISSQ12 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss13 MISSQ13 MISS13 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch13 MATCH13 MISSQ13 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss14 MISSQ14 MISS14 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch14 MATCH14 MISSQ14 SEARCHQ VDD VSS sg13g2_nor2b_1
-xmiss15 MISSQ15 MISS15 CAPTURE RST_N VDD VSS sg13g2_dlhrq_1
-xmatch15 MATCH15 MISSQ15 SEARCHQ VDD VSS sg13g2_nor2b_1
-xsearchq SEARCHQ SEARCH CAPTURE RST_N VDD VSS sg13g2_dlhrq_1 ; drives 16 gate inputs along the match latches
+* past the latch inputs. The ending cycle's SEARCH is held in its own latch, which gives MATCH = 0
+* after reset and after any cycle that was not a search. Two hazards would pulse MATCH high when both
+* latch outputs change in one capture. The MISS latches are therefore opened only in a search, so
+* they hold still when SEARCHQ falls, and the rise of SEARCHQ reaches the gates one delay cell late.
+xsearchq SEARCHQ SEARCH CAPTURE RST_N VDD VSS sg13g2_dlhrq_1 ; smallest latch with clear, two gate loads
+xsearchdelay SEARCHQD SEARCHQ VDD VSS sg13g2_dlygate4sd1_1 ; shortest kit delay cell, longer than the gated capture path
+xsearchgate SEARCHQG SEARCHQ SEARCHQD VDD VSS sg13g2_and2_1 ; rises late and falls at once, 16 gate inputs along the match latches
+
+* gated capture
+* a nand2 and an inv_4 rather than an and2 cell, whose weak output left a runt pulse at ss_cold
+xcapturegate CAPTUREMN CAPTURE SEARCH VDD VSS sg13g2_nand2_2 ; sharp edges into the inv_4 input
+xcapturebuf CAPTUREM CAPTUREMN VDD VSS sg13g2_inv_4 ; 16 latch gates and about 40 um of wire, full swing within the pulse
+
+* match latch column
+* CAPTUREM and SEARCHQG run 38 um along the match latches at the right end of the rows
+cwirecapture CAPTUREM VSS 6.5f
+cwiresearch SEARCHQG VSS 6.5f
+
+* minimum cells, each latch drives one gate and each gate one port
+xmiss0 MISSQ0 MISS0 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch0 MATCH0 MISSQ0 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss1 MISSQ1 MISS1 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch1 MATCH1 MISSQ1 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss2 MISSQ2 MISS2 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch2 MATCH2 MISSQ2 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss3 MISSQ3 MISS3 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch3 MATCH3 MISSQ3 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss4 MISSQ4 MISS4 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch4 MATCH4 MISSQ4 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss5 MISSQ5 MISS5 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch5 MATCH5 MISSQ5 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss6 MISSQ6 MISS6 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch6 MATCH6 MISSQ6 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss7 MISSQ7 MISS7 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch7 MATCH7 MISSQ7 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss8 MISSQ8 MISS8 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch8 MATCH8 MISSQ8 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss9 MISSQ9 MISS9 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch9 MATCH9 MISSQ9 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss10 MISSQ10 MISS10 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch10 MATCH10 MISSQ10 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss11 MISSQ11 MISS11 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch11 MATCH11 MISSQ11 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss12 MISSQ12 MISS12 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch12 MATCH12 MISSQ12 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss13 MISSQ13 MISS13 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch13 MATCH13 MISSQ13 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss14 MISSQ14 MISS14 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch14 MATCH14 MISSQ14 SEARCHQG VDD VSS sg13g2_nor2b_1
+xmiss15 MISSQ15 MISS15 CAPTUREM RST_N VDD VSS sg13g2_dlhrq_1
+xmatch15 MATCH15 MISSQ15 SEARCHQG VDD VSS sg13g2_nor2b_1
 
 .ends

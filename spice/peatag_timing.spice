@@ -25,7 +25,7 @@ xwindow WINDOW CK1 CK3 VDD VSS sg13g2_nand2_1 ; minimum, two gate loads
 
 * precharge
 xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_2 ; drives the buf_8 input and an inverter
-xprebuf PRE PRESET VDD VSS sg13g2_buf_8 ; about 200 fF of row wire and 64 reset gates, the smallest buffer that keeps 100 ps before EVAL at ff_hot
+xprebuf PRE PRESET VDD VSS sg13g2_buf_8 ; about 200 fF of row wire and 64 reset gates, still 100 ps before EVAL at the far word at ff_hot
 xpreinv PRESETN PRESET VDD VSS sg13g2_inv_1 ; minimum, one buf_4 input
 xprebbuf PREB PRESETN VDD VSS sg13g2_buf_4 ; PREB runs only to the row ends, 22 fF of wire and 32 precharge gates
 

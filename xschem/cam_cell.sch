@@ -146,7 +146,7 @@ C {lab_pin.sym} 480 540 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {compare gate passing SL when D is 0, full swing at X} 420 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 540 0 0 {name=MS
 l=0.5u
-w=0.70u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -156,5 +156,5 @@ C {lab_pin.sym} 740 510 0 1 {name=l41 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 700 540 0 0 {name=l42 sig_type=std_logic lab=X}
 C {lab_pin.sym} 740 570 0 1 {name=l43 sig_type=std_logic lab=SML}
 C {lab_pin.sym} 740 540 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {share transistor, L = 0.5 um for its lower Vt, wide enough to lift the SML in the first 0.3 ns} 680 590 0 0 0.2 0.2 {}
+T {share transistor, L = 0.5 um for its lower Vt, narrow because its gate is most of the search-line load of a mismatching cell} 680 590 0 0 0.2 0.2 {}
 T {X = D.SLB + DB.SL, so X is low while both search lines are low} -200 -120 0 0 0.3 0.3 {}

@@ -23,8 +23,8 @@ C {lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {precharge, refills about 33 fF from the balance voltage well inside 4.5 ns} 160 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MKI
-l=0.13u
-w=0.60u
+l=4.0u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -34,7 +34,7 @@ C {lab_pin.sym} 480 70 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 100 0 0 {name=l6 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 480 130 0 1 {name=l7 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 480 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {keeper inverter, wide pMOS to lift the trip point} 420 150 0 0 0.2 0.2 {}
+T {keeper inverter, long weak pMOS so the inverter draws under 0.1 uA at the tt balance voltage} 420 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MKN
 l=1.0u
 w=0.15u
@@ -47,7 +47,7 @@ C {lab_pin.sym} 740 70 0 1 {name=l9 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 740 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {keeper inverter, weak long nMOS to lift the trip point} 680 150 0 0 0.2 0.2 {}
+T {keeper inverter, holds KB low, so the keeper stays on through a miss and only the limiter sets its current} 680 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 100 0 0 {name=MKS
 l=0.13u
 w=0.15u
@@ -76,11 +76,11 @@ C {lab_pin.sym} 220 320 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {keeper limiter, gate on VSS, about 0.25 uA at ss_cold with MML at 0.65 VDD} 160 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=CM
 model=cap_cmim
-w=3.2u
-l=3.2u
+w=2.4u
+l=2.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 460 290 0 1 {name=l21 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 460 350 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {MIM over the row, 15 fF, lifts C_MML above 3.5 C_SML for the all-miss balance} 420 370 0 0 0.2 0.2 {}
+T {MIM over the row, about 9 fF, keeps the all-miss refill swing near 0.4 VDD} 420 370 0 0 0.2 0.2 {}

@@ -65,7 +65,7 @@ C {lab_pin.sym} 1000 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {nand pull-up} 940 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MI1P
 l=0.13u
-w=1.0u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -75,10 +75,10 @@ C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 320 0 0 {name=l18 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 220 350 0 1 {name=l19 sig_type=std_logic lab=NA1}
 C {lab_pin.sym} 220 320 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {chain stage 1, fanout about 2.5} 160 370 0 0 0.2 0.2 {}
+T {chain stage 1, fanout about 2.3} 160 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 320 0 0 {name=MI1N
 l=0.13u
-w=0.50u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -91,7 +91,7 @@ C {lab_pin.sym} 480 320 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {chain stage 1} 420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=MI2P
 l=0.13u
-w=2.4u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -101,10 +101,10 @@ C {lab_pin.sym} 740 290 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 320 0 0 {name=l26 sig_type=std_logic lab=NA1}
 C {lab_pin.sym} 740 350 0 1 {name=l27 sig_type=std_logic lab=NA2}
 C {lab_pin.sym} 740 320 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {chain stage 2, fanout about 2.5} 680 370 0 0 0.2 0.2 {}
+T {chain stage 2, fanout about 2.1} 680 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 320 0 0 {name=MI2N
 l=0.13u
-w=1.2u
+w=0.70u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1000 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {chain stage 2} 940 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MI3P
 l=0.13u
-w=6.0u
+w=3.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -127,10 +127,10 @@ C {lab_pin.sym} 220 510 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 540 0 0 {name=l34 sig_type=std_logic lab=NA2}
 C {lab_pin.sym} 220 570 0 1 {name=l35 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 220 540 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {SL driver, about 45 fF of line and X nodes} 160 590 0 0 0.2 0.2 {}
+T {SL driver, about 40 fF of line and X nodes, kept small to limit crowbar charge as EVAL falls} 160 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 540 0 0 {name=MI3N
 l=0.13u
-w=3.0u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1000 760 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {nand pull-up} 940 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MJ1P
 l=0.13u
-w=1.0u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -231,10 +231,10 @@ C {lab_pin.sym} 220 950 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 980 0 0 {name=l66 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 1010 0 1 {name=l67 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 220 980 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {chain stage 1, fanout about 2.5} 160 1030 0 0 0.2 0.2 {}
+T {chain stage 1, fanout about 2.3} 160 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 980 0 0 {name=MJ1N
 l=0.13u
-w=0.50u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -247,7 +247,7 @@ C {lab_pin.sym} 480 980 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {chain stage 1} 420 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 980 0 0 {name=MJ2P
 l=0.13u
-w=2.4u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -257,10 +257,10 @@ C {lab_pin.sym} 740 950 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 980 0 0 {name=l74 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 740 1010 0 1 {name=l75 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 740 980 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {chain stage 2, fanout about 2.5} 680 1030 0 0 0.2 0.2 {}
+T {chain stage 2, fanout about 2.1} 680 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 980 0 0 {name=MJ2N
 l=0.13u
-w=1.2u
+w=0.70u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1000 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {chain stage 2} 940 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MJ3P
 l=0.13u
-w=6.0u
+w=3.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -283,10 +283,10 @@ C {lab_pin.sym} 220 1170 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 1200 0 0 {name=l82 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 220 1230 0 1 {name=l83 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 220 1200 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {SLB driver, about 45 fF of line and X nodes} 160 1250 0 0 0.2 0.2 {}
+T {SLB driver, about 40 fF of line and X nodes, kept small to limit crowbar charge as EVAL falls} 160 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 1200 0 0 {name=MJ3N
 l=0.13u
-w=3.0u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -38,6 +38,10 @@ Every device is sg13_lv at 1.2 V, and every figure is untrimmed.
 
 RESULTS_TABLE
 
+Figures below are from the schematic with estimated wire loads (no block is
+drawn yet), taken from the runs named under the table. A row marked open
+stands in `signoff/pending` with its reason.
+
 ## Use
 
 The project needs the `signoff` command installed on this machine, together
