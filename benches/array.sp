@@ -3,9 +3,8 @@ Peatag array bench, write and search pattern at 100 MHz
 .include spice/peatag.spice
 .include benches/array_stimulus.spice
 
-* KLU cuts the operating point from minutes to seconds and the transient by a quarter on the
-* 16,000 equations of the macro.
-.option klu
+* No KLU here. It cut the transient by a quarter, but stopped the ss_cold run with 'timestep too
+* small' at 197 ns, and the kit itself warns that it is not correct for every circuit.
 
 * macro supplies, one a block group
 varray vdd_array 0 {vdd}

@@ -99,3 +99,25 @@ ff_hot (145 ps there). The gap is 437 ps at ss_cold against the 0.15 ns of
 the delay budget, which adds about 0.29 ns to the ss_cold match delay. The
 match delay still meets its limit at every corner. Sensing PRE at the far
 word would remove the corner spread, at the cost of a return wire.
+
+MATCH pulse when a capture changes both latch outputs
+-----------------------------------------------------
+
+With MISS captured directly and MATCH formed after the latches, a search miss
+followed by a write put a full-swing pulse of about 130 ps on every MATCH at
+ff_hot, because MISSQ fell before SEARCHQ did. The reverse order (a write,
+then a missing search after an earlier hit) could do the same. The MISS
+latches now open only in a search, so they hold still when SEARCHQ falls, and
+the rise of SEARCHQ reaches the MATCH gates one delay cell late. A first
+gated capture made with an and2 cell left a runt pulse at ss_cold (0.87 V of
+1.08 V), so the gate is a nand2 followed by an inv_4 (1.095 V, 267 ps wide).
+
+Array run stopped by the solver at ss_cold
+------------------------------------------
+
+With ``.option klu`` the array testbench stopped at ss_cold with 'timestep too
+small' at 197 ns, 22 minutes into the run. KLU had cut the transient by a
+quarter, but the kit's own ngspice set-up warns that it is not correct for
+every circuit, and the word testbench, which runs on the default sparse
+solver, had passed ss_cold at the same tolerances. The array testbench now
+uses the default solver.
