@@ -98,3 +98,42 @@ word line or drive a stale search line.
 
 The array testbench drives every input valid only inside this window and with
 its complement outside it, at every corner.
+
+Characteristics
+---------------
+
+The figures below are from the schematic with estimated wire loads, from a
+run of the word and array testbenches at each corner (the same run as the
+results table of the README). No block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - match delay, PRE falling to FML at VDD/2, one miss
+     - at most 2.5 ns
+     - 1.18 ns
+     - 2.23 ns
+     - 0.81 ns
+   * - MML refill swing, all four SMLs missed
+     - at most 0.65 VDD
+     - 0.47 VDD
+     - 0.45 VDD
+     - 0.49 VDD
+   * - matched FML at the end of the window
+     - at least 0.7 VDD at ff_hot
+     - 1.00 VDD
+     - 1.00 VDD
+     - 1.00 VDD
+   * - supply power, all-miss searches at 100 MHz
+     - at most 400 uW at tt
+     - 524 uW (not met)
+     -
+     -
+
+Corners: tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and
+-40 C, ff_hot is fast at 1.32 V and 85 C.

@@ -132,6 +132,80 @@ Second review
        stray word-line pulses). Output constraints for the self-test
        controller's flow are an open item (``bist_controller``).
 
+Review of the first cut
+-----------------------
+
+The first cut departs from the plan in its sizes, its keeper, the PREB
+route, the MATCH capture and the input timing. A reviewer who had only the
+specification, the plan and a list of those changes worked them through by
+hand and found the faults below. None is fixed yet, so each stands as an open
+item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 26 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - T1
+     - critical
+     - CI time. An array corner takes 70 to 80 minutes on one core, so the
+       five corners and the 106 word runs cost about 560 core-minutes. On
+       8 cores the five array runs set a floor of about 80 minutes, and on
+       2 cores the run cannot finish inside 120 minutes.
+     - Not fixed. The array pattern and the cost of each cycle must both
+       come down, and the array runs must start first.
+     - ``.ci/run`` prints the wall time. Open item ``ci_time``.
+   * - T2
+     - major
+     - ss_cold, one miss. The 447 ps PRE-to-EVAL gap and the narrower share
+       transistor put the match delay at 2.24 ns against 2.5 ns, and the
+       mismatch run at ss_cold reaches 2.5 ns in single samples.
+     - Not fixed. A plain buffer in place of the delay cell in the EVAL path
+       would save about 0.2 ns if it still leaves 100 ps at ff_hot.
+     - ``match_delay`` row. Open item ``match_delay_margin``.
+   * - T3
+     - major
+     - tt, all-miss. Every cell mismatches one of the two keys, so each
+       rising search line carries its line and eight X nodes, and the
+       array bench also toggles WE, SE and ADDR outside the input window in
+       its power cycles, which the power condition does not ask for.
+     - Not fixed. The power cycles should hold the controls steady and
+       change only DIN, and the last search-line driver stage can shrink.
+     - ``power`` row (open).
+   * - T4
+     - major
+     - The 16 um keeper limiter holds about 42 fF of channel. The
+       quasi-static model credits its charge to the MML at once as the MML
+       falls, which is 25 to 40% of the all-miss refill charge, so the
+       simulated refill swing can read 0.06 to 0.09 VDD low. The keeper's
+       inverter never turns the keeper off at any corner.
+     - Not fixed. The switch should sit next to the MML, with an inverter
+       that trips near 0.7 VDD, or the limiter should be split into series
+       devices so that its delay shows.
+     - ``refill_swing`` row. Open item ``keeper_limiter``.
+   * - T5
+     - minor
+     - The limiter alone is about 16.5 um long, so the row end grows from
+       8 um to about 24 um and the row to about 87 um, which lengthens the
+       PRE and FML wires.
+     - Not fixed. The limiter must be folded and the FML circuit placed next
+       to the last segment when the row is drawn.
+     - Open item ``word_row_layout``.
+   * - T6
+     - minor
+     - Stretch, ss_cold at 0.95 V, all-miss. The 9 fF capacitor and the
+       0.9 um pull-down lower the all-miss balance to about 0.42 VDD, so the
+       SML sits about 30 mV above threshold and the FML needs about 3.3 ns.
+     - None yet. The low_supply run at ss_cold and 0.95 V gives no errors,
+       with the all-miss delay at 3.06 ns and the one-miss delay at 4.0 ns,
+       so the case holds on the schematic with little margin. A larger
+       capacitor (about 12 fF) would restore it.
+     - ``low_supply`` stretch row.
+
 Cases worked that held
 ----------------------
 

@@ -31,39 +31,71 @@ Every device is sg13_lv at 1.2 V, and every figure is untrimmed.
         |  mml_pre (precharge, keeper, MIM capacitor)             |
         |  4 x sml_reset                                          |
         +---------------------------------------------------------+
-                 MATCH[15:0] <- MATCH latches <- SEARCH and not MISS
+                 MATCH[15:0] <- MATCH latches <- MISS, SEARCH
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads (no block is
+drawn yet). The word figures, the mismatch runs, the stretch rows and the array
+figures at tt come from a run of `.ci/run` on a clean clone of commit 1ef1085
+(21 December 2026), which has the same circuits and testbenches as this one,
+read from its run folders. The array testbench at the
+other four corners was still running when this table was written, so those
+cells read "in CI". A row marked open stands in `signoff/pending`.
 
-Figures below are from the schematic with estimated wire loads (no block is
-drawn yet), taken from the runs named under the table. A row marked open
-stands in `signoff/pending` with its reason.
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| match delay (ns) | at most 2.5 | 1.18 | 2.23 | 0.81 | 1.68 | 0.98 | met on the schematic, extraction open |
+| refill swing, all four SMLs missed (VDD) | at most 0.65 | 0.474 | 0.451 | 0.491 | 0.450 | 0.492 | met on the schematic, extraction open |
+| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | 1.005 | 1.005 | 0.999 | 1.006 | 1.001 | met on the schematic, extraction open |
+| word search errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | in CI | in CI | in CI | in CI | met at tt (function_typical); other corners in CI |
+| stray word-line pulses, inputs only inside the setup and hold window | 0 | 0 | in CI | in CI | in CI | in CI | met at tt; other corners in CI |
+| supply power, all-miss, key alternating (uW) | at most 400 at tt | 524 |  |  |  |  | not met, open |
+| mismatch run of the word, errors and matched FML | 0 errors, FML at least 0.6 VDD | | 50 samples: 0 errors, lowest matched FML 1.003 VDD | 50 samples: 0 errors, lowest matched FML 0.996 VDD | | | met |
+| stretch: word errors at 0.95 V | 0 | | 0 | | | | stretch |
+| stretch: match delay (ns) | at most 2.0 at ss_cold |  | 2.23 |  |  |  | stretch, not met |
+| model agreement, self-test logic and flow | | | | | | | not built, open |
+
+At tt the all-miss power splits into 100 uW for the words, 145 uW for the
+search-line drivers, 3 uW for the bitline drivers, 126 uW for the timing block
+and 150 uW for the latches, decoder and MATCH logic (524 uW in all). The
+smallest gaps at tt are 0.74 ns from EVAL falling to the input latches
+opening, 0.59 ns from a word line falling to the latches opening, and 0.60 ns
+from the far search line falling below 0.2 V to PRE rising. The whole sign-off
+takes more than 80 minutes on 8 cores. It is set by the array testbench,
+which took 76 minutes at tt and longer at the other corners, each on one core,
+so it cannot finish on a 2-core machine inside CI's 120 minutes.
+
+![MML, SML and FML of the word testbench at tt](doc/word_waveforms.png)
+
+![Control lines, word lines and MATCH of the array testbench at tt](doc/array_match.png)
 
 ## Use
 
 The project needs the `signoff` command installed on this machine, together
 with ngspice, xschem and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`.
+failing item stands in `signoff/pending`, and is not a sign-off.
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job: netlists the leaf cells and runs the whole macro at the typical corner, printing its figures |
+| `make typical` | the main job: installs the Python packages, netlists the leaf cells and runs the whole macro at the typical corner, printing its figures |
 | `make test` | the tests: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, with its wall time and the open list |
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs the system packages and calls `make test`. A single
+corner of one testbench runs with `make word CORNER=ss_cold` (or `make typical
+CORNER=ff_hot` for the whole macro).
 
-## Layout of the repository
+## Repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: cam_cell, sml_reset, mml_pre, fml, sl_drv, bl_drv |
 | `spice/` | hand-written levels above the leaves: peatag_word, peatag_timing, peatag_io, peatag |
-| `benches/` | ngspice decks: word (critical word with real drivers and loads) and array (whole macro), and the array pattern generator with its output |
-| `measure/` | post-processing of the bench waveforms into figures |
+| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads) and array (the whole macro), and the array pattern generator with its output |
+| `measure/` | post-processing of the testbench waveforms into figures |
 | `signoff/` | the sign-off configuration, the specification's limits and the open list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
