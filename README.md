@@ -64,9 +64,10 @@ and 150 uW for the latches, decoder and MATCH logic (524 uW in all). The
 smallest gaps at tt are 0.74 ns from EVAL falling to the input latches
 opening, 0.59 ns from a word line falling to the latches opening, and 0.60 ns
 from the far search line falling below 0.2 V to PRE rising. The whole sign-off
-takes more than 80 minutes on 8 cores. It is set by the array testbench,
-which took 76 minutes at tt and longer at the other corners, each on one core,
-so it cannot finish on a 2-core machine inside CI's 120 minutes.
+takes more than 100 minutes on 8 cores. It is set by the array testbench,
+which took 76 minutes at tt and more than 100 minutes at each other corner,
+each on one core, so it cannot finish on a 2-core machine inside CI's
+120 minutes.
 
 ![MML, SML and FML of the word testbench at tt](doc/word_waveforms.png)
 
