@@ -3,8 +3,8 @@ Peatag array bench, write and search pattern at 100 MHz
 .include spice/peatag.spice
 .include benches/array_stimulus.spice
 
-* No KLU here. It cut the transient by a quarter, but stopped the ss_cold run with 'timestep too
-* small' at 197 ns, and the kit itself warns that it is not correct for every circuit.
+* The run starts from rest (uic) with every store given by .ic: the operating point of the whole
+* macro took longer than six cycles of transient, and the reset cycle settles the rest.
 
 * macro supplies, one a block group
 varray vdd_array 0 {vdd}
@@ -83,7 +83,7 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
 + v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7)
 + v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
-tran 20p 460n 0 200p
+tran 20p 420n 0 200p uic
 set wr_singlescale
 set wr_vecnames
 wrdata array.dat v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6)

@@ -115,9 +115,32 @@ gated capture made with an and2 cell left a runt pulse at ss_cold (0.87 V of
 Array run stopped by the solver at ss_cold
 ------------------------------------------
 
-With ``.option klu`` the array testbench stopped at ss_cold with 'timestep too
-small' at 197 ns, 22 minutes into the run. KLU had cut the transient by a
-quarter, but the kit's own ngspice set-up warns that it is not correct for
-every circuit, and the word testbench, which runs on the default sparse
-solver, had passed ss_cold at the same tolerances. The array testbench now
-uses the default solver.
+With ``.option klu`` and gear integration the array testbench stopped at
+ss_cold with 'timestep too small' at 197 ns, 22 minutes into the run, on the
+netlist of that time. The testbench went back to the default solver for the
+first cut. KLU is back, now with trap integration (next note): the array
+testbench ran its whole pattern at all five corners, and the word testbench
+its five corners and both 50-sample mismatch runs, with no solver stop
+(hand runs of ``signoff sim`` on the commit that brought it).
+
+Sign-off past CI's time limit
+-----------------------------
+
+The first full sign-off ran for 7,120 s in CI and failed, because the array
+testbench ran past its time limit: locally it had taken 76 minutes at tt and
+more than 108 minutes at each other corner, on one core each. Three causes,
+read from ngspice's own counts on a 60 ns cut of the testbench at tt (six
+cuts run side by side): the DC operating point of the whole macro took 166 s
+of a 387 s run; gear integration took 1,256 time points where trap took 924
+for the same waveforms; and the sparse solver's factorisation was about a
+quarter of the transient. The pattern also had 46 cycles. The testbench now
+starts from rest (``uic``) with every store set by ``.ic``, runs trap with
+KLU, and has 42 cycles with every case it had before: the first search
+follows the last write at once, and the idle cycle and the cycle with WE
+and SE both high sit between searches. The 60 ns cut then took 152 s, with
+the same MATCH bits and the supply power within 0.3% (524.6 against
+526.0 uW over its last two cycles). The whole pattern took 1,200 to 1,233 s
+a corner with thirteen runs sharing eight cores. Trap also gives the four
+equal SMLs of the word testbench the same match delay within 1 ps where gear
+spread them over 20 ps, and it reads the ss_cold match delay 70 ps longer
+(2.305 against 2.235 ns).

@@ -156,9 +156,11 @@ item.
        five corners and the 106 word runs cost about 560 core-minutes. On
        8 cores the five array runs set a floor of about 80 minutes, and on
        2 cores the run cannot finish inside 120 minutes.
-     - Not fixed. The array pattern and the cost of each cycle must both
-       come down, and the array runs must start first.
-     - ``.ci/run`` prints the wall time. Open item ``ci_time``.
+     - Fixed. The array testbench starts from rest with its stores set by
+       ``.ic``, runs trap integration with KLU, and has 42 cycles; a corner
+       takes about 20 minutes on one core (design note on the sign-off past
+       CI's time limit).
+     - ``.ci/run`` prints the wall time of each configuration.
    * - T2
      - major
      - ss_cold, one miss. The 447 ps PRE-to-EVAL gap and the narrower share
@@ -173,8 +175,9 @@ item.
        rising search line carries its line and eight X nodes, and the
        array bench also toggles WE, SE and ADDR outside the input window in
        its power cycles, which the power condition does not ask for.
-     - Not fixed. The power cycles should hold the controls steady and
-       change only DIN, and the last search-line driver stage can shrink.
+     - Partly fixed. The power cycles hold WE, SE and ADDR and change DIN
+       once a cycle, which took the tt figure from 524 to 499 uW. The last
+       search-line driver stage is not shrunk yet.
      - ``power`` row (open).
    * - T4
      - major

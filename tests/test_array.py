@@ -233,3 +233,31 @@ def test_bench_pattern_ends_with_alternating_misses():
     assert len(misses) >= 6 and all(cycle.search and cycle.match == 0 for cycle in misses)
     assert all(second.din == first.din ^ 0xFFFF for first, second in zip(misses, misses[1:]))
     assert [cycle.index for cycle in cycles if cycle.power] == [cycle.index for cycle in misses[1:]]
+
+
+def test_window_levels_turn_to_their_complement_outside_the_window():
+    period, setup, hold = array_pattern.PERIOD, array_pattern.SETUP, array_pattern.HOLD
+    start, events = array_pattern.transitions([1, 1])
+    fall0, fall1 = period / 2, 1.5 * period
+    assert start == 0
+    assert events == [(pytest.approx(fall0 - setup), 1), (pytest.approx(fall0 + hold), 0),
+                      (pytest.approx(fall1 - setup), 1), (pytest.approx(fall1 + hold), 0)]
+
+
+def test_held_levels_change_once_at_the_setup_limit():
+    held = array_pattern.Held
+    start, events = array_pattern.transitions([held(1), held(1), held(0), held(1)])
+    fall = [(index + 0.5) * array_pattern.PERIOD for index in range(4)]
+    assert start == 0
+    assert events == [(pytest.approx(fall[0] - array_pattern.SETUP), 1), (pytest.approx(fall[2] - array_pattern.SETUP), 0),
+                      (pytest.approx(fall[3] - array_pattern.SETUP), 1)]
+
+
+def test_power_cycles_hold_the_controls():
+    cycles = array_pattern.operations()
+    streams = array_pattern.bit_streams(cycles)
+    misses = [index for index, cycle in enumerate(cycles) if cycle[0] == "all_miss"]
+    for name in ("we", "se", "din0"):
+        assert all(isinstance(streams[name][index], array_pattern.Held) for index in misses)
+    searches = [index for index, cycle in enumerate(cycles) if cycle[0] == "search"]
+    assert not any(isinstance(streams["se"][index], array_pattern.Held) for index in searches)
