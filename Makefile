@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/peatag.toml
 CORNER ?= tt
 
-.PHONY: all deps netlist typical word array test unit signoff clean
+.PHONY: all deps netlist typical word array plots test unit signoff clean
 
 all: netlist
 
@@ -34,6 +34,12 @@ word: netlist
 	signoff sim $(CONFIG) word --corner $(CORNER) --samples 0
 
 array: typical
+
+# the README plots, from the tt runs of the two testbenches
+plots: typical word
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 scripts/plot_word.py build/signoff/peatag.sim.word/spec/word/$(CORNER)
+	python3 scripts/plot_array.py build/signoff/peatag.sim.array/spec/array/$(CORNER)
 
 unit: deps
 	python3 -m pytest -q tests

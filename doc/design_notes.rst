@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while the first cut was built, with
+Each note records a design failure met while the macro was built, with
 its cause and its fix. Figures name the run that produced them.
 
 Capture pulse too short
@@ -93,12 +93,14 @@ ss_cold is given up for it.
 PRE to EVAL gap above budget
 ----------------------------
 
-EVAL waits until PRE is low and PREB is high at the drivers and then for one
-delay cell, which is the shortest that leaves 100 ps at the far word at
-ff_hot (145 ps there). The gap is 437 ps at ss_cold against the 0.15 ns of
-the delay budget, which adds about 0.29 ns to the ss_cold match delay. The
-match delay still meets its limit at every corner. Sensing PRE at the far
-word would remove the corner spread, at the cost of a return wire.
+EVAL first waited until PRE was low and PREB high at the drivers and then for
+one delay cell (sg13g2_dlygate4sd1_1). The cell gave 145 ps at ff_hot but
+447 ps at ss_cold against the 0.15 ns of the delay budget, which added about
+0.29 ns to the ss_cold match delay. A buf_1 now stands in its place. In the
+word testbench EVAL rises 148 ps at ff_hot after PRE and PREB have crossed
+10% and 90% of the rails, and 111 ps after they are within 5%, where no delay
+at all left 66 ps. The ss_cold match delay fell from 2.305 to 2.270 ns on
+that change with the rest of the timing block's power pass.
 
 MATCH pulse when a capture changes both latch outputs
 -----------------------------------------------------
@@ -116,12 +118,16 @@ Array run stopped by the solver at ss_cold
 ------------------------------------------
 
 With ``.option klu`` and gear integration the array testbench stopped at
-ss_cold with 'timestep too small' at 197 ns, 22 minutes into the run, on the
-netlist of that time. The testbench went back to the default solver for the
-first cut. KLU is back, now with trap integration (next note): the array
-testbench ran its whole pattern at all five corners, and the word testbench
-its five corners and both 50-sample mismatch runs, with no solver stop
-(hand runs of ``signoff sim`` on the commit that brought it).
+ss_cold with 'timestep too small' at 197 ns, 22 minutes into the run. KLU came
+back with trap integration (next note) and ran every corner of the array and
+word testbenches, until the second power pass. It then stopped the array
+run at sf_cold at 337 ns on the timing block's new netlist, and at tt at
+287 ns once the search-line driver's changes were added, each time on a node
+that was quiet (the bench's CLK input and the inner node of its RST_N buffer).
+On the latter netlist trap with the default sparse solver gave exactly the
+same sf_cold figures as KLU, so the runs use the default solver
+and KLU stays out. The kit's own ngspice set-up warns that KLU is not correct
+for every circuit.
 
 Sign-off past CI's time limit
 -----------------------------
@@ -134,13 +140,40 @@ cuts run side by side): the DC operating point of the whole macro took 166 s
 of a 387 s run; gear integration took 1,256 time points where trap took 924
 for the same waveforms; and the sparse solver's factorisation was about a
 quarter of the transient. The pattern also had 46 cycles. The testbench now
-starts from rest (``uic``) with every store set by ``.ic``, runs trap with
-KLU, and has 42 cycles with every case it had before: the first search
-follows the last write at once, and the idle cycle and the cycle with WE
-and SE both high sit between searches. The 60 ns cut then took 152 s, with
-the same MATCH bits and the supply power within 0.3% (524.6 against
-526.0 uW over its last two cycles). The whole pattern took 1,200 to 1,233 s
-a corner with thirteen runs sharing eight cores. Trap also gives the four
-equal SMLs of the word testbench the same match delay within 1 ps where gear
-spread them over 20 ps, and it reads the ss_cold match delay 70 ps longer
-(2.305 against 2.235 ns).
+starts from rest (``uic``) with every store set by ``.ic``, runs trap, and has
+42 cycles with every case it had before: the first search follows the last
+write at once, and the idle cycle and the cycle with WE and SE both high sit
+between searches. With KLU as well the 60 ns cut took 152 s, with the same
+MATCH bits and the supply power within 0.3% (524.6 against 526.0 uW over its
+last two cycles), and trap alone took 189 s. The whole pattern took 1,200 s at
+sf_cold with trap alone and nine runs sharing eight cores. Trap also gives
+the four equal SMLs of the word testbench the same match delay within 1 ps
+where gear spread them over 20 ps, and it reads the ss_cold match delay 70 ps
+longer (2.305 against 2.235 ns).
+
+Search-line driver that slowed the match
+----------------------------------------
+
+In the second power pass the search-line driver lost its two middle
+inverters. The first reduced drivers drove a 1.1 to 1.4 um final pMOS straight
+from the EVAL nand. In a hand-run driver testbench at ss_cold their lines
+crossed VDD/2 60 to 90 ps sooner than before, yet the word testbench read a
+match delay of 2.39 to 2.53 ns against 2.305 ns. The share transistor is a
+source follower, so the SML keeps rising until the search line is close to
+VDD, and the match delay follows the last 10% of the line's rise, which the
+final pMOS sets. The final pMOS is now 2.0 um and its nMOS 0.55 um, because
+the fall only has to reach 0.2 V before PRE rises. The ss_cold match delay is
+2.262 ns and the search-line supply draws 107 uW at tt against 148 uW before
+(word and array testbenches, hand runs of ``signoff sim`` at all five
+corners).
+
+FML precharge against the pull-downs
+------------------------------------
+
+With PRE on a buf_4 in place of the buf_8, PRE rose more slowly while PREB
+still fell one gate after PRESET. At the start of every precharge the FML
+precharge therefore turned on while the SMLs of every missed word still held
+their pull-downs on, and the words drew 110.1 uW at tt against 100.3 uW before
+(array testbench), which took back most of the timing block's saving. PREB
+now comes from a nand2 of PRESET and PRE, so it falls only once PRE is high,
+and the words draw 94.3 uW at tt.

@@ -166,18 +166,21 @@ item.
      - ss_cold, one miss. The 447 ps PRE-to-EVAL gap and the narrower share
        transistor put the match delay at 2.24 ns against 2.5 ns, and the
        mismatch run at ss_cold reaches 2.5 ns in single samples.
-     - Not fixed. A plain buffer in place of the delay cell in the EVAL path
-       would save about 0.2 ns if it still leaves 100 ps at ff_hot.
-     - ``match_delay`` row. Open item ``match_delay_margin``.
+     - Fixed. A buf_1 replaces the delay cell, which leaves 111 ps at
+       ff_hot once PRE and PREB are within 5% of the rails. With the second
+       power pass the ss_cold match delay is 2.23 ns.
+     - ``match_delay`` row. Open item ``match_delay_margin`` until the word
+       row is extracted.
    * - T3
      - major
      - tt, all-miss. Every cell mismatches one of the two keys, so each
        rising search line carries its line and eight X nodes, and the
        array bench also toggles WE, SE and ADDR outside the input window in
        its power cycles, which the power condition does not ask for.
-     - Partly fixed. The power cycles hold WE, SE and ADDR and change DIN
-       once a cycle, which took the tt figure from 524 to 499 uW. The last
-       search-line driver stage is not shrunk yet.
+     - Fixed. The power cycles hold WE, SE and ADDR and change DIN once a
+       cycle, which took the tt figure from 524 to 499 uW. The search-line
+       driver is now the EVAL nand and one inverter with a 2.0 um pMOS and a
+       0.55 um nMOS (148 to 107 uW at tt). The power row is still open.
      - ``power`` row (open).
    * - T4
      - major

@@ -8,7 +8,7 @@
 + VDD_ARRAY VDD_SL VDD_BL VDD_TIMING VDD_IO VSS
 
 * timing
-* The clock buffer is the buf_4 at the timing block's input. A second one here would delay LATCH
+* The clock buffer is the one at the timing block's input. A second one here would delay LATCH
 * falling against the 0.3 ns hold limit.
 xtiming CLK SEARCH WRITE PRE PREB EVAL WEN WLEN CAPTURE LATCH VDD_TIMING VSS peatag_timing
 

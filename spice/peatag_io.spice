@@ -26,11 +26,14 @@ xdin14 D14 DIN14 LATCH VDD VSS sg13g2_dlhq_1
 xdin15 D15 DIN15 LATCH VDD VSS sg13g2_dlhq_1
 
 * address latches
-* dlhq_1, one inverter and two predecoder inputs of load
-xaddr0 A0 ADDR0 LATCH VDD VSS sg13g2_dlhq_1
-xaddr1 A1 ADDR1 LATCH VDD VSS sg13g2_dlhq_1
-xaddr2 A2 ADDR2 LATCH VDD VSS sg13g2_dlhq_1
-xaddr3 A3 ADDR3 LATCH VDD VSS sg13g2_dlhq_1
+* The address matters only in a write, so these latches open only while the WE pin is high as well
+* and stay shut through searches. The nand adds one gate delay to their closing, against the 0.3 ns
+* hold limit.
+xaddrgate ADDRGATEN LATCH WE VDD VSS sg13g2_nand2_1 ; minimum, four latch gates close by
+xaddr0 A0 ADDR0 ADDRGATEN VDD VDD VSS sg13g2_dllrq_1 ; smallest low-gated latch, one inverter and two predecoder inputs
+xaddr1 A1 ADDR1 ADDRGATEN VDD VDD VSS sg13g2_dllrq_1 ; as xaddr0
+xaddr2 A2 ADDR2 ADDRGATEN VDD VDD VSS sg13g2_dllrq_1 ; as xaddr0
+xaddr3 A3 ADDR3 ADDRGATEN VDD VDD VSS sg13g2_dllrq_1 ; as xaddr0
 
 * control latches
 xwe WRITE WE LATCH RST_N VDD VSS sg13g2_dlhrq_1 ; smallest latch with clear, light load

@@ -1,7 +1,7 @@
 .subckt peatag_timing CLK SEARCH WRITE PRE PREB EVAL WEN WLEN CAPTURE LATCH VDD VSS
 
 * clock buffer
-xclkbuf CK CLK VDD VSS sg13g2_buf_4 ; CK feeds two gates and the first delay cell with sharp edges
+xclkbuf CK CLK VDD VSS sg13g2_buf_1 ; three gate inputs, a larger buffer only adds its own switching
 
 * delay chain
 * every tap delays both edges, and the gates below pick the edge they need
@@ -11,7 +11,7 @@ xdelay3 CK3 CK2 VDD VSS sg13g2_dlygate4sd2_1 ; capture close to latch open and P
 
 * capture pulse
 xcapture CAPTUREN CK2 CK1 VDD VSS sg13g2_nor2b_1 ; minimum, drives one buffer
-xcapturebuf CAPTURE CAPTUREN VDD VSS sg13g2_buf_4 ; 16 latch gates and about 100 um of wire, full swing in a 0.3 ns pulse
+xcapturebuf CAPTURE CAPTUREN VDD VSS sg13g2_buf_2 ; two gates in peatag_io and 100 um of wire, buf_1 edges cut the gated pulse to 0.92 VDD at ss_cold
 
 * input latch gate
 * falls straight from the CLK pin, bypassing the clock buffer, so the inputs close well before the
@@ -24,18 +24,21 @@ xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_4 ; 22 latch gates and about 100 um of
 xwindow WINDOW CK1 CK3 VDD VSS sg13g2_nand2_1 ; minimum, two gate loads
 
 * precharge
-xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_2 ; drives the buf_8 input and an inverter
-xprebuf PRE PRESET VDD VSS sg13g2_buf_8 ; about 200 fF of row wire and 64 reset gates, still 100 ps before EVAL at the far word at ff_hot
-xpreinv PRESETN PRESET VDD VSS sg13g2_inv_1 ; minimum, one buf_4 input
-xprebbuf PREB PRESETN VDD VSS sg13g2_buf_4 ; PREB runs only to the row ends, 22 fF of wire and 32 precharge gates
+* PREB falls only once PRE is high, so the SMLs are reset before the FML precharge turns on. Without
+* this order the slower PRE rise let the FML precharge fight the pull-downs of every missed word.
+xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_1 ; minimum, a buf_4 input and a nand2 input
+xprebuf PRE PRESET VDD VSS sg13g2_buf_4 ; about 200 fF of row wire and 64 reset gates, buf_8 saved 18 ps of match delay at ss_cold for 4 uW
+xprebnand PRESETN PRESET PRE VDD VSS sg13g2_nand2_1 ; minimum, one buf_2 input
+xprebbuf PREB PRESETN VDD VSS sg13g2_buf_2 ; 33 fF of wire and 32 precharge gates, still settles before PRE at every corner
 
 * evaluate
-* EVAL waits for PRE low and PREB high at the drivers and then for one delay cell, which covers the
-* far word's slower edges and the 100 ps gap. It falls straight from CK, ahead of everything else.
+* EVAL waits for PRE low and PREB high at the drivers and then for one buffer. A delay cell here
+* grew threefold from ff_hot to ss_cold, and with no delay at all the gap at ff_hot fell to 66 ps
+* once PRE and PREB are within 5% of the rails. EVAL falls straight from CK, ahead of everything else.
 xprecheck PREREADYN PRE PREB VDD VSS sg13g2_nand2b_1 ; minimum, a light load on PRE and PREB
-xpredelay PREREADYD PREREADYN VDD VSS sg13g2_dlygate4sd1_1 ; shortest kit delay cell that keeps 100 ps at ff_hot
+xpredelay PREREADYD PREREADYN VDD VSS sg13g2_buf_1 ; about 45 ps at ff_hot, leaves 110 ps there after PRE and PREB are within 5% of the rails
 xevalnor EVALN CK PREREADYD VDD VSS sg13g2_nor2_1 ; minimum, drives one buffer
-xevalbuf EVAL EVALN VDD VSS sg13g2_buf_4 ; 32 nand inputs in the search-line drivers and about 100 um of wire
+xevalbuf EVAL EVALN VDD VSS sg13g2_buf_2 ; 32 nand inputs in the search-line drivers and about 100 um of wire, buf_4 here and on PREB moved EVAL 15 ps earlier at ss_cold
 
 * write enable for the bitline drivers
 * same window as PRE, so the bitlines hold until every word line is low
@@ -43,9 +46,10 @@ xwennand WENN WRITE WINDOW VDD VSS sg13g2_nand2_1 ; minimum, drives one inverter
 xwenbuf WEN WENN VDD VSS sg13g2_inv_4 ; 32 nand inputs in the bitline drivers and about 100 um of wire
 
 * word line enable
-* rises after CK1 so the latched address and the predecoder have settled, falls straight from CK
-xwlennor WLENWINDOW CK CK1 VDD VSS sg13g2_nor2_1 ; minimum, one gate load
-xwlennand WLENN WRITE WLENWINDOW VDD VSS sg13g2_nand2_1 ; minimum, drives one inverter
-xwlenbuf WLEN WLENN VDD VSS sg13g2_inv_4 ; 16 nand3 inputs and about 60 um of wire
+* rises after CK1 so the latched address and the predecoder have settled, falls straight from CK.
+* WRITE goes into the same gate, so nothing here switches in a search.
+xwriteinv WRITEN WRITE VDD VSS sg13g2_inv_1 ; minimum, one gate load
+xwlennor WLENI CK CK1 WRITEN VDD VSS sg13g2_nor3_1 ; minimum, one buffer input
+xwlenbuf WLEN WLENI VDD VSS sg13g2_buf_4 ; 16 nand3 inputs and about 60 um of wire
 
 .ends
