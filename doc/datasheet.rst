@@ -60,7 +60,7 @@ Ports
      - write and search enables, latched at CLK falling
    * - ADDR[3:0]
      - input
-     - write address, latched at CLK falling
+     - write address, latched at CLK falling in a write
    * - DIN[15:0]
      - input
      - write data or search key, latched at CLK falling
@@ -75,6 +75,8 @@ Timing
 ------
 
 Every input is sampled by a transparent latch that closes when CLK falls.
+The address latches open only while WE is high, so ADDR need only be valid in
+a write.
 The word-line enable and EVAL are delayed inside the macro until the latched
 address has passed the decoder and the latched key has reached the search-line
 drivers, so an input that meets the setup time below can never pulse a wrong
@@ -102,8 +104,8 @@ its complement outside it, at every corner.
 Characteristics
 ---------------
 
-The figures below are from the schematic with estimated wire loads, from a
-run of the word and array testbenches at each corner (the same run as the
+The figures below are from the schematic with estimated wire loads, from the
+word and array testbenches at each corner in one sign-off run (the run of the
 results table of the README). No block is drawn yet.
 
 .. list-table::
@@ -116,9 +118,9 @@ results table of the README). No block is drawn yet.
      - ff_hot
    * - match delay, PRE falling to FML at VDD/2, one miss
      - at most 2.5 ns
-     - 1.18 ns
+     - 1.14 ns
      - 2.23 ns
-     - 0.81 ns
+     - 0.78 ns
    * - MML refill swing, all four SMLs missed
      - at most 0.65 VDD
      - 0.47 VDD
@@ -126,14 +128,14 @@ results table of the README). No block is drawn yet.
      - 0.49 VDD
    * - matched FML at the end of the window
      - at least 0.7 VDD at ff_hot
-     - 1.00 VDD
-     - 1.00 VDD
+     - 1.01 VDD
+     - 1.01 VDD
      - 1.00 VDD
    * - supply power, all-miss searches at 100 MHz
      - at most 400 uW at tt
-     - 524 uW (not met)
-     -
-     -
+     - 431 uW (not met)
+     - 333 uW
+     - 560 uW
 
 Corners: tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and
 -40 C, ff_hot is fast at 1.32 V and 85 C.

@@ -157,9 +157,9 @@ item.
        8 cores the five array runs set a floor of about 80 minutes, and on
        2 cores the run cannot finish inside 120 minutes.
      - Fixed. The array testbench starts from rest with its stores set by
-       ``.ic``, runs trap integration with KLU, and has 42 cycles; a corner
-       takes about 20 minutes on one core (design note on the sign-off past
-       CI's time limit).
+       ``.ic``, runs trap integration, and has 42 cycles. A corner took
+       19 minutes on one core and the whole ``.ci/run`` 20 minutes on
+       8 cores (design note on the sign-off past CI's time limit).
      - ``.ci/run`` prints the wall time of each configuration.
    * - T2
      - major

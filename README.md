@@ -37,37 +37,39 @@ Every device is sg13_lv at 1.2 V, and every figure is untrimmed.
 ## Results
 
 Every figure is from the schematic with estimated wire loads (no block is
-drawn yet). The word figures, the mismatch runs, the stretch rows and the array
-figures at tt come from a run of `.ci/run` on a clean clone of commit 1ef1085
-(21 December 2026), which has the same circuits and testbenches as this one,
-read from its run folders. The array testbench at the
-other four corners was still running when this table was written, so those
-cells read "in CI". A row marked open stands in `signoff/pending`.
+drawn yet). They come from a run of `.ci/run` on a clean clone of commit
+1f7f8ec (22 December 2026), which has the same circuits and testbenches as
+this one, read from its run folders. That run ended `SIGNOFF OPEN`. A row
+marked open stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| match delay (ns) | at most 2.5 | 1.18 | 2.23 | 0.81 | 1.68 | 0.98 | met on the schematic, extraction open |
-| refill swing, all four SMLs missed (VDD) | at most 0.65 | 0.474 | 0.451 | 0.491 | 0.450 | 0.492 | met on the schematic, extraction open |
-| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | 1.005 | 1.005 | 0.999 | 1.006 | 1.001 | met on the schematic, extraction open |
+| match delay (ns) | at most 2.5 | 1.14 | 2.23 | 0.78 | 1.66 | 0.97 | met on the schematic, extraction open |
+| refill swing, all four SMLs missed (VDD) | at most 0.65 | 0.471 | 0.445 | 0.486 | 0.445 | 0.487 | met on the schematic, extraction open |
+| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | 1.007 | 1.007 | 1.004 | 1.009 | 1.006 | met on the schematic, extraction open |
 | word search errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | in CI | in CI | in CI | in CI | met at tt (function_typical); other corners in CI |
-| stray word-line pulses, inputs only inside the setup and hold window | 0 | 0 | in CI | in CI | in CI | in CI | met at tt; other corners in CI |
-| supply power, all-miss, key alternating (uW) | at most 400 at tt | 524 |  |  |  |  | not met, open |
-| mismatch run of the word, errors and matched FML | 0 errors, FML at least 0.6 VDD | | 50 samples: 0 errors, lowest matched FML 1.003 VDD | 50 samples: 0 errors, lowest matched FML 0.996 VDD | | | met |
-| stretch: word errors at 0.95 V | 0 | | 0 | | | | stretch |
+| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| stray word-line pulses, inputs only inside the setup and hold window | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| supply power, all-miss, key alternating (uW) | at most 400 at tt | 430.7 | 332.8 | 560.4 | 339.2 | 533.9 | not met at tt, open |
+| mismatch run of the word, errors and matched FML | 0 errors, FML at least 0.6 VDD | | 50 samples: 0 errors, lowest matched FML 1.006 VDD | 50 samples: 0 errors, lowest matched FML 1.002 VDD | | | met |
+| stretch: word errors at 0.95 V | 0 | | 0 | | | | stretch, met |
 | stretch: match delay (ns) | at most 2.0 at ss_cold |  | 2.23 |  |  |  | stretch, not met |
 | model agreement, self-test logic and flow | | | | | | | not built, open |
 
-At tt the all-miss power splits into 100 uW for the words, 145 uW for the
-search-line drivers, 3 uW for the bitline drivers, 126 uW for the timing block
-and 150 uW for the latches, decoder and MATCH logic (524 uW in all). The
-smallest gaps at tt are 0.74 ns from EVAL falling to the input latches
-opening, 0.59 ns from a word line falling to the latches opening, and 0.60 ns
-from the far search line falling below 0.2 V to PRE rising. The whole sign-off
-takes more than 100 minutes on 8 cores. It is set by the array testbench,
-which took 76 minutes at tt and more than 100 minutes at each other corner,
-each on one core, so it cannot finish on a 2-core machine inside CI's
-120 minutes.
+The power row binds at tt only, and the other corners are printed for reference.
+At tt the all-miss power splits into 94.6 uW for the words, 107.4 uW for the
+search-line drivers, 2.7 uW for the bitline drivers, 111.5 uW for the timing
+block and 114.4 uW for the latches, decoder and MATCH logic (430.7 uW in all).
+The kit latches and the control lines cost about twice their share of the
+plan's budget. The smallest gaps over the five corners are 0.59 ns from EVAL
+falling to the input latches opening, 0.53 ns from a word line falling to the
+latches opening, and 0.43 ns from the far search line falling below 0.2 V to
+PRE rising, all at ff_hot. In the 50-sample mismatch runs the match delay
+spans 2.18 to 2.36 ns at ss_cold and 0.77 to 0.81 ns at ff_hot.
+
+The whole `.ci/run` took 20 minutes of wall time on 8 cores (1,205 s for the
+sign-off, 151 core-minutes in all). Each array corner took 19 minutes on one
+core, so a 2-core machine would need about 80 minutes.
 
 ![MML, SML and FML of the word testbench at tt](doc/word_waveforms.png)
 
@@ -87,7 +89,10 @@ failing item stands in `signoff/pending`, and is not a sign-off.
 
 `.ci/run` installs the system packages and calls `make test`. A single
 corner of one testbench runs with `make word CORNER=ss_cold` (or `make typical
-CORNER=ff_hot` for the whole macro).
+CORNER=ff_hot` for the whole macro). `make plots` runs both testbenches at tt
+and draws the two plots below from them with `scripts/plot_word.py` and
+`scripts/plot_array.py`, which generate `doc/word_waveforms.png` and
+`doc/array_match.png`.
 
 ## Repository
 
