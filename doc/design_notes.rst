@@ -73,10 +73,12 @@ sizes), against the 10% budget of the plan, and its inverter drew crowbar
 current (about 27 uA over the array at tt) while the MML rested at the
 balance voltage. The inverter's pMOS is now 0.15/4.0 um, so it draws 83 nA at
 0.66 V (DC check at tt) and the limiter alone sets the keeper current
-(0.33 uA at 0.66 V, tt). The keeper's share of the refill charge was not
-measured again. The refill swing is taken as the lowest MML voltage in the
-window, so the keeper cannot hide it. The open fix is a keeper switched off
-by the word's own result.
+(0.33 uA at 0.66 V, tt). With the limiter drawn in segments (note on the
+limiter's channel charge below) the keeper's switch passes 0.5 to 0.6 fC in
+the all-miss window at ss_cold and 0.8 to 0.9 fC at ff_hot, 3 to 4% of the
+refill charge (hand runs of the word testbench with a probe in the keeper
+path). The refill swing is taken as the lowest MML voltage in the window, so
+the keeper cannot hide it.
 
 Search energy of the share transistor
 -------------------------------------
@@ -177,3 +179,20 @@ their pull-downs on, and the words drew 110.1 uW at tt against 100.3 uW before
 (array testbench), which took back most of the timing block's saving. PREB
 now comes from a nand2 of PRESET and PRE, so it falls only once PRE is high,
 and the words draw 94.3 uW at tt.
+
+Keeper limiter channel charge
+-----------------------------
+
+The keeper limiter was one pMOS 16 um long with its gate on VSS. The
+quasi-static device model hands the whole channel charge to the drain as soon
+as the drain moves, so as the MML fell in an all-miss search the limiter gave
+it 4.7 fC at ss_cold, a quarter of the refill charge, while the keeper switch
+passed none. A 16 um channel cannot give up its charge inside the 5 ns
+window, so the refill swing read low. The limiter is now drawn as eight 2 um
+segments in series, which is also how it folds into the row end, and each
+segment's charge reaches the MML only through the rest. Sixteen 1 um segments
+gave the same refill swing within 0.001 VDD, and the swing rose from 0.445 to
+0.460 VDD at ss_cold and from 0.486 to 0.512 VDD at ff_hot (hand runs of the
+word testbench). The kit's non-quasi-static variant of the device
+(rfmode=1) read 0.364 VDD at ss_cold, but its parameters are set for RF
+transistors, so it is not used.

@@ -189,17 +189,19 @@ item.
        falls, which is 25 to 40% of the all-miss refill charge, so the
        simulated refill swing can read 0.06 to 0.09 VDD low. The keeper's
        inverter never turns the keeper off at any corner.
-     - Not fixed. The switch should sit next to the MML, with an inverter
-       that trips near 0.7 VDD, or the limiter should be split into series
-       devices so that its delay shows.
-     - ``refill_swing`` row. Open item ``keeper_limiter``.
+     - Fixed. The limiter is drawn as eight 2 um segments in series, so its
+       channel charge reaches the MML through the rest of the stack. The
+       refill swing rose by 0.015 to 0.026 VDD, and the keeper's switch
+       passes 3 to 4% of the refill charge.
+     - ``refill_swing`` row.
    * - T5
      - minor
      - The limiter alone is about 16.5 um long, so the row end grows from
        8 um to about 24 um and the row to about 87 um, which lengthens the
        PRE and FML wires.
-     - Not fixed. The limiter must be folded and the FML circuit placed next
-       to the last segment when the row is drawn.
+     - Partly fixed. The limiter is now eight 2 um segments in series,
+       which fold into the row end. The FML circuit must still sit next to
+       the last segment when the row is drawn.
      - Open item ``word_row_layout``.
    * - T6
      - minor
