@@ -6,10 +6,6 @@ Peatag array bench, write and search pattern at 100 MHz
 * The run starts from rest (uic) with every store given by .ic: the operating point of the whole
 * macro took longer than six cycles of transient, and the reset cycle settles the rest.
 
-* Gear here, not the trap of the other benches. Trap stopped whole-array runs with 'timestep
-* too small' on quiet nodes of the bench's RST_N buffer and CLK input, with either solver.
-.option method=gear
-
 * macro supplies, one a block group
 varray vdd_array 0 {vdd}
 vsl vdd_sl 0 {vdd}
