@@ -73,12 +73,9 @@ sizes), against the 10% budget of the plan, and its inverter drew crowbar
 current (about 27 uA over the array at tt) while the MML rested at the
 balance voltage. The inverter's pMOS is now 0.15/4.0 um, so it draws 83 nA at
 0.66 V (DC check at tt) and the limiter alone sets the keeper current
-(0.33 uA at 0.66 V, tt). With the limiter drawn in segments (note on the
-limiter's channel charge below) the keeper's switch passes 0.5 to 0.6 fC in
-the all-miss window at ss_cold and 0.8 to 0.9 fC at ff_hot, 3 to 4% of the
-refill charge (hand runs of the word testbench with a probe in the keeper
-path). The refill swing is taken as the lowest MML voltage in the window, so
-the keeper cannot hide it.
+(0.33 uA at 0.66 V, tt). The refill swing is taken as the lowest MML voltage
+in the window, so the keeper cannot hide it. The note on the limiter's channel
+charge below gives the keeper's measured share.
 
 Search energy of the share transistor
 -------------------------------------
@@ -129,7 +126,12 @@ that was quiet (the bench's CLK input and the inner node of its RST_N buffer).
 On the latter netlist trap with the default sparse solver gave exactly the
 same sf_cold figures as KLU, so the runs use the default solver
 and KLU stays out. The kit's own ngspice set-up warns that KLU is not correct
-for every circuit.
+for every circuit. With the segmented keeper limiter of the last note, trap on
+the default solver stopped the tt array run at 367 ns and gear stopped the
+ss_cold run at 413 ns, both on the same quiet node of the RST_N buffer, so
+that netlist was set aside. The netlist in the macro ran all five array
+corners through on trap with the default solver in the sign-off run of the
+README.
 
 Sign-off past CI's time limit
 -----------------------------
@@ -142,13 +144,13 @@ cuts run side by side): the DC operating point of the whole macro took 166 s
 of a 387 s run; gear integration took 1,256 time points where trap took 924
 for the same waveforms; and the sparse solver's factorisation was about a
 quarter of the transient. The pattern also had 46 cycles. The testbench now
-starts from rest (``uic``) with every store set by ``.ic``, runs trap, and has
+starts from rest (``uic``) with every store set by ``.ic``, and has
 42 cycles with every case it had before: the first search follows the last
 write at once, and the idle cycle and the cycle with WE and SE both high sit
 between searches. With KLU as well the 60 ns cut took 152 s, with the same
 MATCH bits and the supply power within 0.3% (524.6 against 526.0 uW over its
-last two cycles), and trap alone took 189 s. The whole pattern took 1,200 s at
-sf_cold with trap alone and nine runs sharing eight cores. Trap also gives
+last two cycles), trap alone took 189 s and gear alone 231 s, against 387 s
+before. Both testbenches run trap. Trap also gives
 the four equal SMLs of the word testbench the same match delay within 1 ps
 where gear spread them over 20 ps, and it reads the ss_cold match delay 70 ps
 longer (2.305 against 2.235 ns).
@@ -183,16 +185,20 @@ and the words draw 94.3 uW at tt.
 Keeper limiter channel charge
 -----------------------------
 
-The keeper limiter was one pMOS 16 um long with its gate on VSS. The
+The keeper limiter is one pMOS 16 um long with its gate on VSS. The
 quasi-static device model hands the whole channel charge to the drain as soon
-as the drain moves, so as the MML fell in an all-miss search the limiter gave
-it 4.7 fC at ss_cold, a quarter of the refill charge, while the keeper switch
-passed none. A 16 um channel cannot give up its charge inside the 5 ns
-window, so the refill swing read low. The limiter is now drawn as eight 2 um
-segments in series, which is also how it folds into the row end, and each
-segment's charge reaches the MML only through the rest. Sixteen 1 um segments
-gave the same refill swing within 0.001 VDD, and the swing rose from 0.445 to
-0.460 VDD at ss_cold and from 0.486 to 0.512 VDD at ff_hot (hand runs of the
-word testbench). The kit's non-quasi-static variant of the device
+as the drain moves, so as the MML falls in an all-miss search the limiter
+gives it 4.7 fC at ss_cold, a quarter of the refill charge, while the keeper
+switch passes none (hand run of the word testbench with probes in the keeper
+path). A 16 um channel cannot give up its charge inside the 5 ns window, so
+the refill swing reads low. Drawn as eight 2 um segments in series, each
+segment's charge reaches the MML only through the rest. In hand runs of the
+word testbench that raised the refill swing from 0.445 to 0.460 VDD at
+ss_cold and from 0.486 to 0.512 VDD at ff_hot, sixteen 1 um segments gave the
+same within 0.001 VDD, and the keeper switch then passed 3 to 4% of the
+refill charge. The segmented limiter is not in the macro yet: with it, the
+array testbench stopped with 'timestep too small' at tt under trap and at
+ss_cold under gear, both times on a quiet node of the bench's RST_N buffer,
+and that was not resolved. The kit's non-quasi-static variant of the device
 (rfmode=1) read 0.364 VDD at ss_cold, but its parameters are set for RF
 transistors, so it is not used.

@@ -189,19 +189,19 @@ item.
        falls, which is 25 to 40% of the all-miss refill charge, so the
        simulated refill swing can read 0.06 to 0.09 VDD low. The keeper's
        inverter never turns the keeper off at any corner.
-     - Fixed. The limiter is drawn as eight 2 um segments in series, so its
-       channel charge reaches the MML through the rest of the stack. The
-       refill swing rose by 0.015 to 0.026 VDD, and the keeper's switch
-       passes 3 to 4% of the refill charge.
-     - ``refill_swing`` row.
+     - Not fixed. The limiter gives 4.7 fC at ss_cold, a quarter of the
+       refill charge. Split into eight 2 um segments it reads 0.015 to
+       0.026 VDD higher, but that netlist stopped the array testbench's
+       solver, so it is not in the macro yet (design note on the limiter's
+       channel charge).
+     - ``refill_swing`` row. Open item ``keeper_limiter``.
    * - T5
      - minor
      - The limiter alone is about 16.5 um long, so the row end grows from
        8 um to about 24 um and the row to about 87 um, which lengthens the
        PRE and FML wires.
-     - Partly fixed. The limiter is now eight 2 um segments in series,
-       which fold into the row end. The FML circuit must still sit next to
-       the last segment when the row is drawn.
+     - Not fixed. The limiter must be folded and the FML circuit placed next
+       to the last segment when the row is drawn.
      - Open item ``word_row_layout``.
    * - T6
      - minor

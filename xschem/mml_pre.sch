@@ -61,104 +61,19 @@ C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 1000 130 0 1 {name=l15 sig_type=std_logic lab=KM}
 C {lab_pin.sym} 1000 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {keeper switch, minimum so KB couples little charge into MML} 940 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 540 0 0 {name=MKL1
-l=2u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MKL
+l=16u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 510 0 1 {name=l23 sig_type=std_logic lab=KM}
-C {lab_pin.sym} 180 540 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 570 0 1 {name=l25 sig_type=std_logic lab=KL1}
-C {lab_pin.sym} 220 540 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 540 0 0 {name=MKL2
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 480 510 0 1 {name=l27 sig_type=std_logic lab=KL1}
-C {lab_pin.sym} 440 540 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 570 0 1 {name=l29 sig_type=std_logic lab=KL2}
-C {lab_pin.sym} 480 540 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 540 0 0 {name=MKL3
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 510 0 1 {name=l31 sig_type=std_logic lab=KL2}
-C {lab_pin.sym} 700 540 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 570 0 1 {name=l33 sig_type=std_logic lab=KL3}
-C {lab_pin.sym} 740 540 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 540 0 0 {name=MKL4
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 510 0 1 {name=l35 sig_type=std_logic lab=KL3}
-C {lab_pin.sym} 960 540 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 570 0 1 {name=l37 sig_type=std_logic lab=KL4}
-C {lab_pin.sym} 1000 540 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=MKL5
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 730 0 1 {name=l39 sig_type=std_logic lab=KL4}
-C {lab_pin.sym} 180 760 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 790 0 1 {name=l41 sig_type=std_logic lab=KL5}
-C {lab_pin.sym} 220 760 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 760 0 0 {name=MKL6
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 480 730 0 1 {name=l43 sig_type=std_logic lab=KL5}
-C {lab_pin.sym} 440 760 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 790 0 1 {name=l45 sig_type=std_logic lab=KL6}
-C {lab_pin.sym} 480 760 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 760 0 0 {name=MKL7
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 730 0 1 {name=l47 sig_type=std_logic lab=KL6}
-C {lab_pin.sym} 700 760 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 790 0 1 {name=l49 sig_type=std_logic lab=KL7}
-C {lab_pin.sym} 740 760 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 760 0 0 {name=MKL8
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 730 0 1 {name=l51 sig_type=std_logic lab=KL7}
-C {lab_pin.sym} 960 760 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 790 0 1 {name=l53 sig_type=std_logic lab=MML}
-C {lab_pin.sym} 1000 760 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {keeper limiter, 16 um drawn as eight 2 um segments in series, gate on VSS, about 0.25 uA at ss_cold with MML at 0.65 VDD} 160 590 0 0 0.2 0.2 {}
-T {limiter segments, short enough that each one's channel charge reaches MML only through the rest} 160 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=KM}
+C {lab_pin.sym} 180 320 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 350 0 1 {name=l19 sig_type=std_logic lab=MML}
+C {lab_pin.sym} 220 320 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {keeper limiter, gate on VSS, about 0.25 uA at ss_cold with MML at 0.65 VDD} 160 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=CM
 model=cap_cmim
 w=2.4u
