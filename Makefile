@@ -9,12 +9,32 @@ LEAVES := cam_cell sml_reset mml_pre fml sl_drv bl_drv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/peatag.toml
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist typical word array plots test unit signoff clean
+.PHONY: all deps netlist layout word_schematic layout_plot typical word array plots test unit signoff clean
 
-all: netlist
+all: netlist layout word_schematic
 
 netlist: $(NETLISTS)
+
+# the drawn word row, with its device cells beside it
+layout: build/layout/peatag_word.mag
+
+build/layout/peatag_word.mag: layout/peatag_word.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+# the row's schematic for LVS: its leaves and the word, no wire loads
+word_schematic: build/peatag_word.spice
+
+build/peatag_word.spice: $(WORD_LEAVES:%=build/xschem/%.spice) spice/peatag_word.spice
+	cat $^ > $@
+
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/peatag_word.gds doc/peatag_word_layout.png
 
 # xschem keeps state under HOME, so an empty HOME gets its folder first
 build/xschem/%.spice: xschem/%.sch
@@ -45,7 +65,7 @@ unit: deps
 	python3 -m pytest -q tests
 
 # every configuration whole, with its wall time, then the open list
-signoff: netlist
+signoff: netlist layout word_schematic
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=$$?; \

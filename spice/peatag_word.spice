@@ -30,17 +30,7 @@ xreset0 SML0 PRE VSS sml_reset
 xreset1 SML1 PRE VSS sml_reset
 xreset2 SML2 PRE VSS sml_reset
 xreset3 SML3 PRE VSS sml_reset
-xmml MML PREB VDD VSS mml_pre
+xmml MML PREB MISS VDD VSS mml_pre
 xfml SML0 SML1 SML2 SML3 PREB FML MISS VDD VSS fml
 
-* wire loads, Metal2 at 0.17 fF/um
-cmml MML VSS 10.9f ; 64 um
-csml0 SML0 VSS 2.72f ; 16 um
-csml1 SML1 VSS 2.72f ; 16 um
-csml2 SML2 VSS 2.72f ; 16 um
-csml3 SML3 VSS 2.72f ; 16 um
-cwl WL VSS 12.2f ; 72 um
-cpre PRE VSS 12.2f ; 72 um
-cpreb PREB VSS 0.68f ; 4 um stub, both precharge devices sit at the row end
-cfml FML VSS 10.9f ; 64 um
 .ends peatag_word

@@ -1,0 +1,462 @@
+scalegrid 1 2
+drc off
+
+# keeper stack, sizes still open
+set keeper_count 4
+set keeper_length 2.0
+
+# row pitch and block widths, um
+set row_height 3.0
+set cell_width 5.5
+set gap_width 2.45
+
+
+# drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc device {name type w l x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 guard 0 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    set bbox [box values]
+    set def [instance list celldef $name]
+    delete
+    set half_width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 2.0}]
+    set half_height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 2.0}]
+    box values [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x - $half_width}] [expr {$y - $half_height}]
+    getcell $def
+    identify $name
+    select clear
+}
+
+# poly contact on a 0.30 um pad, metal1 0.16 wide with its ends in y
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+}
+
+# via from metal n to n+1: metal1 a 0.30 um square for its area, upper metals 0.20 wide
+# with their ends along their usual direction (metal2 and metal4 vertical)
+proc via {n x y} {
+    set metals [list m1 m2 m3 m4 m5]
+    set cut [list via1 via2 via3 via4]
+    foreach level [list $n [expr {$n + 1}]] {
+        set layer [lindex $metals [expr {$level - 1}]]
+        if {$level == 1} {
+            rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        } elseif {$level % 2 == 0} {
+            rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        } else {
+            rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        }
+    }
+    rect [lindex $cut [expr {$n - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via stack; the metals between get squares large enough for their minimum area
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {via $n $x $y}
+    set metals [list m1 m2 m3 m4 m5]
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        rect [lindex $metals [expr {$n - 1}]] [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+}
+
+proc label_on {layer name x y {port ""}} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box values $x $y $x $y
+    label $name c $layer
+    if {$port ne ""} {
+        port make $port
+        port use [expr {$name in {VDD VSS} ? ($name eq "VDD" ? "power" : "ground") : "signal"}]
+    }
+}
+
+# horizontal tracks, centre heights
+set y_wl 0.32
+set y_x 0.73
+set y_mml 1.14
+set y_sml 1.55
+set y_fml 1.96
+set y_ndiff 0.95
+set y_pdiff 2.50
+set y_track_a 1.41
+set y_track_b 2.02
+
+# ---------------------------------------------------------------- cam cell
+load cam_cell -silent
+box values 0 0 0 0
+
+# storage, nMOS strip BL-WL-D-DB-VSS-D-DB-WL-BLB
+device mwl1 sg13_lv_nmos 0.3 0.13 0.655 $y_ndiff
+device mn1 sg13_lv_nmos 0.3 0.13 1.165 $y_ndiff
+device mn2 sg13_lv_nmos 0.3 0.13 1.675 $y_ndiff
+device mwl2 sg13_lv_nmos 0.3 0.13 2.185 $y_ndiff
+
+# storage pMOS, D-DB-VDD-D-DB
+device mp1 sg13_lv_pmos 0.15 0.13 1.135 $y_pdiff
+device mp2 sg13_lv_pmos 0.15 0.13 1.705 $y_pdiff
+
+# compare, nMOS SLB-D-X-DB-SL and pMOS SLB-DB-X-D-SL
+device mt1 sg13_lv_nmos 0.3 0.13 3.205 $y_ndiff
+device mt3 sg13_lv_nmos 0.3 0.13 3.715 $y_ndiff
+device mt2 sg13_lv_pmos 0.3 0.13 3.205 $y_pdiff
+device mt4 sg13_lv_pmos 0.3 0.13 3.715 $y_pdiff
+
+# share transistor
+device ms sg13_lv_nmos 0.35 0.5 4.92 $y_ndiff
+
+# rails and well
+rect m1 0 -0.12 $cell_width 0.12
+rect m1 0 2.88 $cell_width 3.12
+rect nwell 0 2.04 $cell_width 3.39
+
+# taps under the rails
+rect psd 1.07 -0.16 1.77 0.16
+rect psc 1.34 -0.08 1.50 0.08
+rect nsd 4.80 2.84 5.20 3.15
+rect nsc 4.92 2.92 5.08 3.08
+
+# cross-coupled gates: DB bar and D bar through the channel
+rect poly 1.07 1.17 1.23 2.15
+rect poly 1.07 2.15 1.20 2.30
+rect poly 1.61 1.17 1.77 2.15
+rect poly 1.64 2.15 1.77 2.30
+poly_contact 1.59 $y_track_a
+poly_contact 1.25 $y_track_b
+
+# D: strip node, pMOS drain, track A to the compare gates
+rect m1 0.77 0.87 0.99 2.58
+rect m1 0.77 [expr {$y_track_a - 0.13}] 3.795 [expr {$y_track_a + 0.13}]
+
+# DB: strip node and pMOS drain joined on metal2, track B and the bottom track
+via 1 1.93 $y_ndiff
+via 1 1.99 $y_pdiff
+rect m2 1.86 0.30 2.06 2.65
+via 1 1.96 $y_track_b
+rect m1 1.17 [expr {$y_track_b - 0.13}] 3.285 [expr {$y_track_b + 0.13}]
+via 1 1.96 0.45
+rect m1 1.81 0.40 3.795 0.56
+
+# ground and supply of the store
+rect m1 1.34 0 1.50 1.03
+rect m1 1.34 2.42 1.50 3.0
+
+# word line: poly bar under the strip, contact beside the first access gate
+rect poly 0.59 0.31 2.25 0.44
+rect poly 0.59 0.31 0.72 0.70
+rect poly 2.12 0.31 2.25 0.70
+poly_contact 0.655 0.45
+rect m1 0.655 0.30 1.03 0.60
+via 1 0.93 0.45
+rect m2 0.83 0.20 1.03 0.92
+via 2 0.93 $y_wl
+
+# bitlines
+via 1 0.40 $y_ndiff
+via 1 2.44 $y_ndiff
+
+# compare gates: D on track A for the nMOS at 3.205 and the pMOS at 3.715,
+# DB on track B for the pMOS at 3.205 and under the strip for the nMOS at 3.715
+rect poly 3.14 1.20 3.27 1.41
+poly_contact 3.205 $y_track_a
+rect poly 3.14 [expr {$y_track_b}] 3.27 2.30
+poly_contact 3.205 $y_track_b
+rect poly 3.65 1.61 3.78 2.30
+poly_contact 3.715 1.61
+rect m1 3.635 $y_track_a 3.795 1.76
+rect poly 3.65 0.48 3.78 0.70
+rect poly 3.565 0.33 3.865 0.63
+rect pc 3.635 0.40 3.795 0.56
+rect m1 3.635 0.35 3.795 0.61
+
+# search lines, metal2 over both strips
+via 1 2.95 $y_ndiff
+via 1 2.95 $y_pdiff
+via 1 3.97 $y_ndiff
+via 1 3.97 $y_pdiff
+
+# X: shared contacts, metal2 down to its jog on metal3
+via 1 3.46 $y_ndiff
+via 1 3.46 $y_pdiff
+rect m2 3.36 0.58 3.56 2.65
+via 2 3.46 $y_x
+rect m3 3.31 [expr {$y_x - 0.1}] 5.07 [expr {$y_x + 0.1}]
+via 2 4.92 $y_x
+rect m2 4.82 0.58 5.02 1.70
+
+# share gate pad, then MML and SML stubs
+rect poly 4.67 1.20 5.17 1.50
+rect pc 4.84 1.27 5.00 1.43
+rect m1 4.84 1.22 5.00 1.60
+via 1 4.92 1.55
+via 1 4.48 $y_ndiff
+rect m2 4.38 0.80 4.58 1.52
+via 2 4.48 $y_mml
+via 1 5.36 $y_ndiff
+rect m2 5.26 0.80 5.46 1.65
+via 2 5.36 $y_sml
+
+# columns on metal2, row lines on metal3
+foreach x {0.40 2.44 2.95 3.97} {rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $row_height}
+foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]}
+rect m3 0 [expr {$y_fml - 0.1}] $cell_width [expr {$y_fml + 0.1}]
+rect m3 0 [expr {$y_sml - 0.1}] $cell_width [expr {$y_sml + 0.1}]
+
+save cam_cell
+
+# ---------------------------------------------------------------- segment gap
+load peatag_gap -silent
+box values 0 0 0 0
+
+# SML reset, VSS-PRE-SML, and FML pull-down, VSS-SML-FML
+device mreset sg13_lv_nmos 0.3 0.13 0.65 $y_ndiff
+device mpull sg13_lv_nmos 0.9 0.5 1.855 1.25
+
+rect m1 0 -0.12 $gap_width 0.12
+rect m1 0 2.88 $gap_width 3.12
+rect nwell 0 2.04 $gap_width 3.39
+rect psd 0.80 -0.16 1.50 0.16
+rect psc 1.07 -0.08 1.23 0.08
+rect nsd 0.95 2.84 1.35 3.15
+rect nsc 1.07 2.92 1.23 3.08
+
+# PRE, a vertical piece of its own in every gap
+rect m2 0.20 0 0.40 $row_height
+rect poly 0.585 1.20 0.715 1.41
+poly_contact 0.65 $y_track_a
+via 1 0.30 $y_track_a
+rect m1 0.15 [expr {$y_track_a - 0.13}] 0.73 [expr {$y_track_a + 0.13}]
+
+# grounds
+rect m1 0.315 0 0.475 1.03
+rect m1 1.335 0 1.495 1.20
+
+# SML: reset drain and pull-down gate
+via 1 0.905 $y_ndiff
+rect m2 0.805 0.80 1.005 1.65
+via 2 0.905 $y_sml
+rect poly 1.605 1.84 2.105 2.14
+rect pc 1.775 1.91 1.935 2.07
+rect m1 1.775 1.86 1.935 2.25
+via 1 1.855 2.10
+rect m2 1.755 1.40 1.955 2.25
+via 2 1.855 $y_sml
+rect m3 0 [expr {$y_sml - 0.1}] 2.005 [expr {$y_sml + 0.1}]
+
+# FML: pull-down drain
+via 1 2.295 1.45
+rect m2 2.195 1.30 2.395 2.11
+via 2 2.295 $y_fml
+
+foreach y [list $y_wl $y_mml $y_fml] {rect m3 0 [expr {$y - 0.1}] $gap_width [expr {$y + 0.1}]}
+
+save peatag_gap
+
+# ---------------------------------------------------------------- row end
+load peatag_end -silent
+box values 0 0 0 0
+set keeper_pitch [expr {$keeper_length + 0.44}]
+set keeper_upper [expr {($keeper_count + 1) / 2}]
+set keeper_lower [expr {$keeper_count - $keeper_upper}]
+set keeper_x0 4.50
+set y_keeper_upper 2.45
+set y_keeper_lower 1.75
+set end_width [expr {$keeper_x0 + $keeper_upper * $keeper_pitch + 0.70}]
+set mim_x 4.0
+
+# the kit cell's TopVia1 field is the MIM less 0.2 um a side and needs 1.14 um, so 1.55 um
+# is the narrowest MIM that gets its top-plate vias
+set mim_width 1.55
+set mim_length 3.9
+
+# precharges on PREB, FML left and MML right of the PREB column
+device mpre_fml sg13_lv_pmos 0.4 0.13 1.10 2.40
+device mpre_mml sg13_lv_pmos 1.0 0.13 2.60 2.10
+
+# FML inverter, gates joined by a poly bar
+device minv_p sg13_lv_pmos 0.4 0.13 3.70 2.40
+device minv_n sg13_lv_nmos 0.15 0.13 3.70 0.55
+
+# keeper: series pMOS on MISS, folded into two rows so the gates meet between them
+for {set i 0} {$i < $keeper_count} {incr i} {
+    if {$i < $keeper_upper} {
+        set x [expr {$keeper_x0 + ($i + 0.5) * $keeper_pitch}]
+        set y $y_keeper_upper
+    } else {
+        set x [expr {$keeper_x0 + ($keeper_upper - ($i - $keeper_upper) - 0.5) * $keeper_pitch}]
+        set y $y_keeper_lower
+    }
+    device mkeep$i sg13_lv_pmos 0.15 $keeper_length $x $y
+}
+
+rect m1 0 -0.12 $end_width 0.12
+rect m1 0 2.88 $end_width 3.12
+rect nwell 0 2.04 $end_width 3.39
+rect nwell 0.33 1.29 $end_width 2.04
+rect psd 2.55 -0.16 3.25 0.16
+rect psc 2.82 -0.08 2.98 0.08
+rect nsd 1.65 2.84 2.05 3.15
+rect nsc 1.77 2.92 1.93 3.08
+
+# PREB column and the two precharge gates
+rect m2 1.75 0 1.95 $row_height
+rect poly 1.035 1.83 1.165 2.20
+rect poly 0.95 1.83 1.25 2.13
+rect pc 1.02 1.90 1.18 2.06
+rect m1 0.97 1.90 1.95 2.06
+via 1 1.85 1.98
+rect poly 2.535 1.23 2.665 1.60
+rect poly 2.45 1.23 2.75 1.53
+rect pc 2.52 1.30 2.68 1.46
+rect m1 1.85 1.30 2.73 1.46
+via 1 1.85 1.38
+
+# supplies of the precharges and the inverter
+rect m1 1.275 2.27 1.435 3.0
+rect m1 2.265 1.67 2.425 3.0
+rect m1 3.365 2.27 3.525 3.0
+rect m1 3.335 0 3.495 0.70
+
+# FML: precharge drain, inverter gates, track from the gaps
+via 1 0.845 2.40
+rect m2 0.745 1.86 0.945 2.55
+via 2 0.845 $y_fml
+rect poly 3.635 0.75 3.765 2.05
+rect poly 3.33 1.65 3.70 1.95
+rect pc 3.40 1.72 3.56 1.88
+via 1 3.48 1.80
+rect m2 3.38 1.35 3.58 2.11
+via 2 3.48 $y_fml
+rect m3 0 [expr {$y_fml - 0.1}] 3.70 [expr {$y_fml + 0.1}]
+
+# MISS: inverter drains, keeper gates between the keeper rows
+rect m1 3.825 0.47 4.115 2.53
+set y_gate [expr {($y_keeper_upper + $y_keeper_lower) / 2.0}]
+set gate_last 0
+for {set i 0} {$i < $keeper_upper} {incr i} {
+    set x [expr {$keeper_x0 + ($i + 0.5) * $keeper_pitch}]
+    set half [expr {$keeper_length / 2.0}]
+    rect poly [expr {$x - $half}] [expr {$y_keeper_lower + 0.075}] [expr {$x + $half}] [expr {$y_keeper_upper - 0.075}]
+    rect pc [expr {$x - 0.08}] [expr {$y_gate - 0.08}] [expr {$x + 0.08}] [expr {$y_gate + 0.08}]
+    set gate_last $x
+}
+rect m1 3.825 [expr {$y_gate - 0.08}] [expr {$gate_last + 0.13}] [expr {$y_gate + 0.08}]
+
+# keeper: metal1 on every contact for its area, then VDD on the first upper contact,
+# the fold, and MML on the last contact
+for {set i 0} {$i <= $keeper_upper} {incr i} {
+    set x [expr {$keeper_x0 + $i * $keeper_pitch}]
+    rect m1 [expr {$x - 0.16}] 2.37 [expr {$x + 0.16}] 2.66
+    if {$i >= $keeper_upper - $keeper_lower} {
+        rect m1 [expr {$x - 0.16}] 1.54 [expr {$x + 0.16}] 1.83
+    }
+}
+rect m1 [expr {$keeper_x0 - 0.08}] 2.37 [expr {$keeper_x0 + 0.08}] 3.0
+set fold_x [expr {$keeper_x0 + $keeper_upper * $keeper_pitch}]
+if {$keeper_lower > 0} {
+    rect m1 [expr {$fold_x - 0.08}] $y_keeper_lower [expr {$fold_x + 0.08}] $y_keeper_upper
+    set keeper_mml_x [expr {$fold_x - $keeper_lower * $keeper_pitch}]
+    set keeper_mml_y $y_keeper_lower
+} else {
+    set keeper_mml_x $fold_x
+    set keeper_mml_y $y_keeper_upper
+}
+via 1 $keeper_mml_x [expr {$keeper_mml_y - 0.15}]
+rect m2 [expr {$keeper_mml_x - 0.1}] [expr {$y_mml - 0.14}] [expr {$keeper_mml_x + 0.1}] $keeper_mml_y
+via 2 $keeper_mml_x $y_mml
+
+# MML: precharge drain and the track
+via 1 2.855 2.0
+rect m2 2.755 1.04 2.955 2.15
+via 2 2.855 $y_mml
+
+# MIM along the row, its plate on VSS and its top plate up to MML through TopMetal1
+box values $mim_x 1.5 $mim_x 1.5
+magic::gencell sg13g2::cap_cmim cmim w $mim_width l $mim_length guard 0 wmin 1.14 lmin 1.14
+select cell cmim
+set mim_def [instance list celldef cmim]
+delete
+set mim_half_x [expr {$mim_length / 2.0 + 0.6}]
+set mim_half_y [expr {$mim_width / 2.0 + 0.6}]
+box values [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}] [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}]
+getcell $mim_def 90
+identify cmim
+select clear
+rect m5 [expr {$mim_x + 2.55}] -0.15 [expr {$mim_x + 3.10}] 0.45
+stack 1 5 [expr {$mim_x + 2.95}] 0.0
+rect m6 [expr {$mim_x + 1.70}] 0.68 [expr {$mim_x + 4.20}] 2.32
+rect m5 [expr {$mim_x + 2.90}] 0.70 [expr {$mim_x + 4.20}] 2.30
+rect via5 [expr {$mim_x + 3.19}] 1.19 [expr {$mim_x + 3.81}] 1.81
+stack 3 5 [expr {$mim_x + 3.50}] $y_mml
+rect m3 0 [expr {$y_mml - 0.1}] [expr {$mim_x + 3.65}] [expr {$y_mml + 0.1}]
+
+save peatag_end
+
+# ---------------------------------------------------------------- word row
+set segment_width [expr {4 * $cell_width + $gap_width}]
+set row_width [expr {4 * $segment_width + $end_width}]
+
+proc place {def name x y {orient 0}} {
+    box values $x $y $x $y
+    getcell $def $orient child 0 0
+    identify $name
+    select clear
+}
+
+# the row with its ports, at height y, upright or mirrored about its own middle
+proc draw_row {prefix y0 mirrored with_ports} {
+    global cell_width gap_width segment_width y_wl y_mml y_sml y_fml row_height
+    set orient [expr {$mirrored ? "v" : "0"}]
+    for {set s 0} {$s < 4} {incr s} {
+        for {set j 0} {$j < 4} {incr j} {
+            place cam_cell ${prefix}cell[expr {4 * $s + $j}] [expr {$s * $segment_width + $j * $cell_width}] $y0 $orient
+        }
+        place peatag_gap ${prefix}gap$s [expr {$s * $segment_width + 4 * $cell_width}] $y0 $orient
+    }
+    place peatag_end ${prefix}end [expr {4 * $segment_width}] $y0 $orient
+}
+
+load peatag_word -silent
+box values 0 0 0 0
+draw_row "" 0 0 1
+
+# ports, in the order of the schematic
+set port 1
+foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
+        label_on m2 $name$i $x 1.75 $port
+        incr port
+    }
+}
+label_on m3 WL 1.5 $y_wl $port
+incr port
+for {set s 0} {$s < 4} {incr s} {
+    label_on m2 PRE [expr {$s * $segment_width + 4 * $cell_width + 0.30}] 2.60 $port
+}
+incr port
+label_on m2 PREB [expr {4 * $segment_width + 1.85}] 2.60 $port
+incr port
+label_on m1 MISS [expr {4 * $segment_width + 3.97}] 1.20 $port
+incr port
+label_on m1 VDD 0.8 3.0 $port
+incr port
+label_on m1 VSS 0.8 0.0 $port
+
+# inner nets for the benches
+label_on m3 MML 1.5 $y_mml
+label_on m3 FML 1.5 $y_fml
+for {set s 0} {$s < 4} {incr s} {
+    label_on m3 SML$s [expr {$s * $segment_width + 1.5}] $y_sml
+}
+
+save peatag_word
+writeall force
+quit -noprompt
