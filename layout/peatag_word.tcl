@@ -82,8 +82,8 @@ proc label_on {layer name x y {port ""}} {
 set y_wl 0.32
 set y_x 0.73
 set y_mml 1.14
-set y_sml 1.55
-set y_fml 1.96
+set y_sml 1.96
+set y_fml 2.50
 set y_ndiff 0.95
 set y_pdiff 2.50
 set y_track_a 1.41
@@ -200,14 +200,13 @@ via 1 4.48 $y_ndiff
 rect m2 4.38 0.80 4.58 1.52
 via 2 4.48 $y_mml
 via 1 5.36 $y_ndiff
-rect m2 5.26 0.80 5.46 1.65
+rect m2 5.26 0.80 5.46 2.06
 via 2 5.36 $y_sml
 
-# columns on metal2, row lines on metal3
+# columns on metal2, row lines on metal3 with an empty track each side of SML, FML on metal4
 foreach x {0.40 2.44 2.95 3.97} {rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $row_height}
-foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]}
-rect m3 0 [expr {$y_fml - 0.1}] $cell_width [expr {$y_fml + 0.1}]
-rect m3 0 [expr {$y_sml - 0.1}] $cell_width [expr {$y_sml + 0.1}]
+foreach y [list $y_wl $y_mml $y_sml] {rect m3 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]}
+rect m4 0 [expr {$y_fml - 0.1}] $cell_width [expr {$y_fml + 0.1}]
 
 save cam_cell
 
@@ -240,7 +239,7 @@ rect m1 1.335 0 1.495 1.20
 
 # SML: reset drain and pull-down gate
 via 1 0.905 $y_ndiff
-rect m2 0.805 0.80 1.005 1.65
+rect m2 0.805 0.80 1.005 2.06
 via 2 0.905 $y_sml
 rect poly 1.605 1.84 2.105 2.14
 rect pc 1.775 1.91 1.935 2.07
@@ -252,10 +251,11 @@ rect m3 0 [expr {$y_sml - 0.1}] 2.005 [expr {$y_sml + 0.1}]
 
 # FML: pull-down drain
 via 1 2.295 1.45
-rect m2 2.195 1.30 2.395 2.11
-via 2 2.295 $y_fml
+rect m2 2.195 1.30 2.395 2.65
+stack 2 4 2.295 $y_fml
 
-foreach y [list $y_wl $y_mml $y_fml] {rect m3 0 [expr {$y - 0.1}] $gap_width [expr {$y + 0.1}]}
+foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $gap_width [expr {$y + 0.1}]}
+rect m4 0 [expr {$y_fml - 0.1}] $gap_width [expr {$y_fml + 0.1}]
 
 save peatag_gap
 
@@ -326,15 +326,15 @@ rect m1 3.335 0 3.495 0.70
 
 # FML: precharge drain, inverter gates, track from the gaps
 via 1 0.845 2.40
-rect m2 0.745 1.86 0.945 2.55
-via 2 0.845 $y_fml
+rect m2 0.745 1.86 0.945 2.65
+stack 2 4 0.845 $y_fml
 rect poly 3.635 0.75 3.765 2.05
 rect poly 3.33 1.65 3.70 1.95
 rect pc 3.40 1.72 3.56 1.88
 via 1 3.48 1.80
-rect m2 3.38 1.35 3.58 2.11
-via 2 3.48 $y_fml
-rect m3 0 [expr {$y_fml - 0.1}] 3.70 [expr {$y_fml + 0.1}]
+rect m2 3.38 1.35 3.58 2.65
+stack 2 4 3.48 $y_fml
+rect m4 0 [expr {$y_fml - 0.1}] 3.63 [expr {$y_fml + 0.1}]
 
 # MISS: inverter drains, keeper gates between the keeper rows
 rect m1 3.825 0.47 4.115 2.53
@@ -452,7 +452,7 @@ label_on m1 VSS 0.8 0.0 $port
 
 # inner nets for the benches
 label_on m3 MML 1.5 $y_mml
-label_on m3 FML 1.5 $y_fml
+label_on m4 FML 1.5 $y_fml
 for {set s 0} {$s < 4} {incr s} {
     label_on m3 SML$s [expr {$s * $segment_width + 1.5}] $y_sml
 }
