@@ -79,8 +79,8 @@ proc label_on {layer name x y {port ""}} {
 }
 
 # horizontal tracks, centre heights
-set y_wl 0.32
-set y_x 0.73
+set y_x 0.32
+set y_wl 0.73
 set y_mml 1.14
 set y_sml 1.96
 set y_fml 2.50
@@ -185,11 +185,11 @@ via 1 3.97 $y_pdiff
 # X: shared contacts, metal2 down to its jog on metal3
 via 1 3.46 $y_ndiff
 via 1 3.46 $y_pdiff
-rect m2 3.36 0.58 3.56 2.65
+rect m2 3.36 0.17 3.56 2.65
 via 2 3.46 $y_x
 rect m3 3.31 [expr {$y_x - 0.1}] 5.07 [expr {$y_x + 0.1}]
 via 2 4.92 $y_x
-rect m2 4.82 0.58 5.02 1.70
+rect m2 4.82 0.17 5.02 1.70
 
 # share gate pad, then MML and SML stubs
 rect poly 4.67 1.20 5.17 1.50
@@ -369,7 +369,7 @@ if {$keeper_lower > 0} {
     set keeper_mml_y $y_keeper_upper
 }
 via 1 $keeper_mml_x [expr {$keeper_mml_y - 0.15}]
-rect m2 [expr {$keeper_mml_x - 0.1}] [expr {$y_mml - 0.14}] [expr {$keeper_mml_x + 0.1}] $keeper_mml_y
+rect m2 [expr {$keeper_mml_x - 0.1}] [expr {$y_mml - 0.15}] [expr {$keeper_mml_x + 0.1}] $keeper_mml_y
 via 2 $keeper_mml_x $y_mml
 
 # MML: precharge drain and the track
