@@ -33,8 +33,10 @@ word_schematic: build/peatag_word.spice
 build/peatag_word.spice: $(WORD_LEAVES:%=build/xschem/%.spice) spice/peatag_word.spice
 	cat $^ > $@
 
-layout_plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/peatag_word.gds doc/peatag_word_layout.png
+# the picture for the documents, from the GDS that the sign-off writes from the .mag
+layout_plot: layout word_schematic
+	signoff extract signoff/peatag_word.toml peatag_word
+	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/peatag_word.gds doc/peatag_word_layout.png
 
 # xschem keeps state under HOME, so an empty HOME gets its folder first
 build/xschem/%.spice: xschem/%.sch
