@@ -23,6 +23,7 @@ layout: build/layout/peatag_word.mag
 
 build/layout/peatag_word.mag: layout/peatag_word.tcl
 	@mkdir -p build/layout
+	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; exit 1; }

@@ -68,6 +68,13 @@ proc stack {from to x y} {
     }
 }
 
+# a new cell in memory, never one read back from an earlier run's file
+proc start_cell {name} {
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+}
+
 proc label_on {layer name x y {port ""}} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box values $x $y $x $y
@@ -90,7 +97,7 @@ set y_track_a 1.41
 set y_track_b 2.02
 
 # ---------------------------------------------------------------- cam cell
-load cam_cell -silent
+start_cell cam_cell
 box values 0 0 0 0
 
 # storage, nMOS strip BL-WL-D-DB-VSS-D-DB-WL-BLB
@@ -211,7 +218,7 @@ rect m4 0 [expr {$y_fml - 0.1}] $cell_width [expr {$y_fml + 0.1}]
 save cam_cell
 
 # ---------------------------------------------------------------- segment gap
-load peatag_gap -silent
+start_cell peatag_gap
 box values 0 0 0 0
 
 # SML reset, VSS-PRE-SML, and FML pull-down, VSS-SML-FML
@@ -260,7 +267,7 @@ rect m4 0 [expr {$y_fml - 0.1}] $gap_width [expr {$y_fml + 0.1}]
 save peatag_gap
 
 # ---------------------------------------------------------------- row end
-load peatag_end -silent
+start_cell peatag_end
 box values 0 0 0 0
 set keeper_pitch [expr {$keeper_length + 0.44}]
 set keeper_upper [expr {($keeper_count + 1) / 2}]
@@ -268,8 +275,8 @@ set keeper_lower [expr {$keeper_count - $keeper_upper}]
 set keeper_x0 4.50
 set y_keeper_upper 2.45
 set y_keeper_lower 1.75
-set end_width [expr {$keeper_x0 + $keeper_upper * $keeper_pitch + 0.70}]
 set mim_x 4.0
+set end_width [expr {max($keeper_x0 + $keeper_upper * $keeper_pitch + 0.70, $mim_x + 4.35)}]
 
 # the kit cell's TopVia1 field is the MIM less 0.2 um a side and needs 1.14 um, so 1.55 um
 # is the narrowest MIM that gets its top-plate vias
@@ -423,7 +430,7 @@ proc draw_row {prefix y0 mirrored with_ports} {
     place peatag_end ${prefix}end [expr {4 * $segment_width}] $y0 $orient
 }
 
-load peatag_word -silent
+start_cell peatag_word
 box values 0 0 0 0
 draw_row "" 0 0 1
 
