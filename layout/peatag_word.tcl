@@ -96,7 +96,7 @@ set y_pdiff 2.50
 set y_track_a 1.41
 set y_track_b 2.02
 
-# ---------------------------------------------------------------- cam cell
+# cam cell
 start_cell cam_cell
 box values 0 0 0 0
 
@@ -217,7 +217,7 @@ rect m4 0 [expr {$y_fml - 0.1}] $cell_width [expr {$y_fml + 0.1}]
 
 save cam_cell
 
-# ---------------------------------------------------------------- segment gap
+# segment gap
 start_cell peatag_gap
 box values 0 0 0 0
 
@@ -266,7 +266,7 @@ rect m4 0 [expr {$y_fml - 0.1}] $gap_width [expr {$y_fml + 0.1}]
 
 save peatag_gap
 
-# ---------------------------------------------------------------- row end
+# row end
 start_cell peatag_end
 box values 0 0 0 0
 set keeper_pitch [expr {$keeper_length + 0.44}]
@@ -406,7 +406,7 @@ rect m3 0 [expr {$y_mml - 0.1}] [expr {$mim_x + 3.65}] [expr {$y_mml + 0.1}]
 
 save peatag_end
 
-# ---------------------------------------------------------------- word row
+# word row
 set segment_width [expr {4 * $cell_width + $gap_width}]
 set row_width [expr {4 * $segment_width + $end_width}]
 

@@ -1,5 +1,3 @@
-"""Draw the built word row as a small PNG with the kit's layer colours."""
-
 import os
 import sys
 
