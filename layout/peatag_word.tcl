@@ -417,22 +417,14 @@ proc place {def name x y {orient 0}} {
     select clear
 }
 
-# the row with its ports, at height y, upright or mirrored about its own middle
-proc draw_row {prefix y0 mirrored with_ports} {
-    global cell_width gap_width segment_width y_wl y_mml y_sml y_fml row_height
-    set orient [expr {$mirrored ? "v" : "0"}]
-    for {set s 0} {$s < 4} {incr s} {
-        for {set j 0} {$j < 4} {incr j} {
-            place cam_cell ${prefix}cell[expr {4 * $s + $j}] [expr {$s * $segment_width + $j * $cell_width}] $y0 $orient
-        }
-        place peatag_gap ${prefix}gap$s [expr {$s * $segment_width + 4 * $cell_width}] $y0 $orient
-    }
-    place peatag_end ${prefix}end [expr {4 * $segment_width}] $y0 $orient
-}
-
 start_cell peatag_word
-box values 0 0 0 0
-draw_row "" 0 0 1
+for {set s 0} {$s < 4} {incr s} {
+    for {set j 0} {$j < 4} {incr j} {
+        place cam_cell cell[expr {4 * $s + $j}] [expr {$s * $segment_width + $j * $cell_width}] 0
+    }
+    place peatag_gap gap$s [expr {$s * $segment_width + 4 * $cell_width}] 0
+}
+place peatag_end end [expr {4 * $segment_width}] 0
 
 # ports, in the order of the schematic
 set port 1
