@@ -266,145 +266,153 @@ rect m4 0 [expr {$y_fml - 0.1}] $gap_width [expr {$y_fml + 0.1}]
 
 save peatag_gap
 
-# row end
-start_cell peatag_end
-box values 0 0 0 0
+# row end, in two versions that differ only in the place of the MIM
 set keeper_pitch [expr {$keeper_length + 0.44}]
 set keeper_upper [expr {($keeper_count + 1) / 2}]
 set keeper_lower [expr {$keeper_count - $keeper_upper}]
 set keeper_x0 4.50
 set y_keeper_upper 2.45
 set y_keeper_lower 1.75
+
+# the MIM top plate is TopMetal1 at its 1.64 um minimum width, so top plates at the same x
+# in neighbouring rows would stand 1.36 um apart against 1.64 um (TM1.b). Neighbouring rows
+# alternate the two versions: 7.0 um on, the top plates are 1.05 um apart along the row,
+# 1.72 um corner to corner.
 set mim_x 4.0
-set end_width [expr {max($keeper_x0 + $keeper_upper * $keeper_pitch + 0.70, $mim_x + 4.35)}]
+set mim_x_twin [expr {$mim_x + 7.0}]
+set end_width [expr {max($keeper_x0 + $keeper_upper * $keeper_pitch + 0.70, $mim_x_twin + 4.35)}]
 
 # the kit cell's TopVia1 field is the MIM less 0.2 um a side and needs 1.14 um, so 1.55 um
 # is the narrowest MIM that gets its top-plate vias
 set mim_width 1.55
 set mim_length 3.9
 
-# precharges on PREB, FML left and MML right of the PREB column
-device mpre_fml sg13_lv_pmos 0.4 0.13 1.10 2.40
-device mpre_mml sg13_lv_pmos 1.0 0.13 2.60 2.10
+foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
+    start_cell $end_name
 
-# FML inverter, gates joined by a poly bar
-device minv_p sg13_lv_pmos 0.4 0.13 3.70 2.40
-device minv_n sg13_lv_nmos 0.15 0.13 3.70 0.55
+    # precharges on PREB, FML left and MML right of the PREB column
+    device mpre_fml sg13_lv_pmos 0.4 0.13 1.10 2.40
+    device mpre_mml sg13_lv_pmos 1.0 0.13 2.60 2.10
 
-# keeper: series pMOS on MISS, folded into two rows so the gates meet between them
-for {set i 0} {$i < $keeper_count} {incr i} {
-    if {$i < $keeper_upper} {
+    # FML inverter, gates joined by a poly bar
+    device minv_p sg13_lv_pmos 0.4 0.13 3.70 2.40
+    device minv_n sg13_lv_nmos 0.15 0.13 3.70 0.55
+
+    # keeper: series pMOS on MISS, folded into two rows so the gates meet between them
+    for {set i 0} {$i < $keeper_count} {incr i} {
+        if {$i < $keeper_upper} {
+            set x [expr {$keeper_x0 + ($i + 0.5) * $keeper_pitch}]
+            set y $y_keeper_upper
+        } else {
+            set x [expr {$keeper_x0 + ($keeper_upper - ($i - $keeper_upper) - 0.5) * $keeper_pitch}]
+            set y $y_keeper_lower
+        }
+        device mkeep$i sg13_lv_pmos 0.15 $keeper_length $x $y
+    }
+
+    rect m1 0 -0.12 $end_width 0.12
+    rect m1 0 2.88 $end_width 3.12
+    rect nwell 0 2.04 $end_width 3.39
+    rect nwell 0.33 1.29 $end_width 2.04
+    rect psd 2.55 -0.16 3.25 0.16
+    rect psc 2.82 -0.08 2.98 0.08
+    rect nsd 1.65 2.84 2.05 3.15
+    rect nsc 1.77 2.92 1.93 3.08
+
+    # PREB column and the two precharge gates
+    rect m2 1.75 0 1.95 $row_height
+    rect poly 1.035 1.83 1.165 2.20
+    rect poly 0.95 1.83 1.25 2.13
+    rect pc 1.02 1.90 1.18 2.06
+    rect m1 0.97 1.90 1.95 2.06
+    via 1 1.85 1.98
+    rect poly 2.535 1.23 2.665 1.60
+    rect poly 2.45 1.23 2.75 1.53
+    rect pc 2.52 1.30 2.68 1.46
+    rect m1 1.85 1.30 2.73 1.46
+    via 1 1.85 1.38
+
+    # supplies of the precharges and the inverter
+    rect m1 1.275 2.27 1.435 3.0
+    rect m1 2.265 1.67 2.425 3.0
+    rect m1 3.365 2.27 3.525 3.0
+    rect m1 3.335 0 3.495 0.70
+
+    # FML: precharge drain, inverter gates, track from the gaps
+    via 1 0.845 2.40
+    rect m2 0.745 1.86 0.945 2.65
+    stack 2 4 0.845 $y_fml
+    rect poly 3.635 0.75 3.765 2.05
+    rect poly 3.33 1.65 3.70 1.95
+    rect pc 3.40 1.72 3.56 1.88
+    via 1 3.48 1.80
+    rect m2 3.38 1.35 3.58 2.65
+    stack 2 4 3.48 $y_fml
+    rect m4 0 [expr {$y_fml - 0.1}] 3.63 [expr {$y_fml + 0.1}]
+
+    # MISS: inverter drains, keeper gates between the keeper rows
+    rect m1 3.825 0.47 4.115 2.53
+    set y_gate [expr {($y_keeper_upper + $y_keeper_lower) / 2.0}]
+    set gate_last 0
+    for {set i 0} {$i < $keeper_upper} {incr i} {
         set x [expr {$keeper_x0 + ($i + 0.5) * $keeper_pitch}]
-        set y $y_keeper_upper
+        set half [expr {$keeper_length / 2.0}]
+        rect poly [expr {$x - $half}] [expr {$y_keeper_lower + 0.075}] [expr {$x + $half}] [expr {$y_keeper_upper - 0.075}]
+        rect pc [expr {$x - 0.08}] [expr {$y_gate - 0.08}] [expr {$x + 0.08}] [expr {$y_gate + 0.08}]
+        set gate_last $x
+    }
+    rect m1 3.825 [expr {$y_gate - 0.08}] [expr {$gate_last + 0.13}] [expr {$y_gate + 0.08}]
+
+    # keeper: metal1 on every contact for its area, then VDD on the first upper contact,
+    # the fold, and MML on the last contact
+    for {set i 0} {$i <= $keeper_upper} {incr i} {
+        set x [expr {$keeper_x0 + $i * $keeper_pitch}]
+        rect m1 [expr {$x - 0.16}] 2.37 [expr {$x + 0.16}] 2.66
+        if {$i >= $keeper_upper - $keeper_lower} {
+            rect m1 [expr {$x - 0.16}] 1.54 [expr {$x + 0.16}] 1.83
+        }
+    }
+    rect m1 [expr {$keeper_x0 - 0.08}] 2.37 [expr {$keeper_x0 + 0.08}] 3.0
+    set fold_x [expr {$keeper_x0 + $keeper_upper * $keeper_pitch}]
+    if {$keeper_lower > 0} {
+        rect m1 [expr {$fold_x - 0.08}] $y_keeper_lower [expr {$fold_x + 0.08}] $y_keeper_upper
+        set keeper_mml_x [expr {$fold_x - $keeper_lower * $keeper_pitch}]
+        set keeper_mml_y $y_keeper_lower
     } else {
-        set x [expr {$keeper_x0 + ($keeper_upper - ($i - $keeper_upper) - 0.5) * $keeper_pitch}]
-        set y $y_keeper_lower
+        set keeper_mml_x $fold_x
+        set keeper_mml_y $y_keeper_upper
     }
-    device mkeep$i sg13_lv_pmos 0.15 $keeper_length $x $y
+    via 1 $keeper_mml_x [expr {$keeper_mml_y - 0.15}]
+    rect m2 [expr {$keeper_mml_x - 0.1}] [expr {$y_mml - 0.15}] [expr {$keeper_mml_x + 0.1}] $keeper_mml_y
+    via 2 $keeper_mml_x $y_mml
+
+    # MML: precharge drain and the track
+    via 1 2.855 2.0
+    rect m2 2.755 1.04 2.955 2.15
+    via 2 2.855 $y_mml
+
+    # MIM along the row, its plate on VSS and its top plate up to MML through TopMetal1
+    box values $mim_x 1.5 $mim_x 1.5
+    magic::gencell sg13g2::cap_cmim cmim w $mim_width l $mim_length guard 0 wmin 1.14 lmin 1.14
+    select cell cmim
+    set mim_def [instance list celldef cmim]
+    delete
+    set mim_half_x [expr {$mim_length / 2.0 + 0.6}]
+    set mim_half_y [expr {$mim_width / 2.0 + 0.6}]
+    box values [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}] [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}]
+    getcell $mim_def 90
+    identify cmim
+    select clear
+    rect m5 [expr {$mim_x + 2.55}] -0.15 [expr {$mim_x + 3.10}] 0.45
+    stack 1 5 [expr {$mim_x + 2.95}] 0.0
+    rect m6 [expr {$mim_x + 1.70}] 0.68 [expr {$mim_x + 4.20}] 2.32
+    rect m5 [expr {$mim_x + 2.90}] 0.70 [expr {$mim_x + 4.20}] 2.30
+    rect via5 [expr {$mim_x + 3.19}] 1.19 [expr {$mim_x + 3.81}] 1.81
+    stack 3 5 [expr {$mim_x + 3.50}] $y_mml
+    rect m3 0 [expr {$y_mml - 0.1}] [expr {$mim_x + 3.65}] [expr {$y_mml + 0.1}]
+
+    save $end_name
 }
-
-rect m1 0 -0.12 $end_width 0.12
-rect m1 0 2.88 $end_width 3.12
-rect nwell 0 2.04 $end_width 3.39
-rect nwell 0.33 1.29 $end_width 2.04
-rect psd 2.55 -0.16 3.25 0.16
-rect psc 2.82 -0.08 2.98 0.08
-rect nsd 1.65 2.84 2.05 3.15
-rect nsc 1.77 2.92 1.93 3.08
-
-# PREB column and the two precharge gates
-rect m2 1.75 0 1.95 $row_height
-rect poly 1.035 1.83 1.165 2.20
-rect poly 0.95 1.83 1.25 2.13
-rect pc 1.02 1.90 1.18 2.06
-rect m1 0.97 1.90 1.95 2.06
-via 1 1.85 1.98
-rect poly 2.535 1.23 2.665 1.60
-rect poly 2.45 1.23 2.75 1.53
-rect pc 2.52 1.30 2.68 1.46
-rect m1 1.85 1.30 2.73 1.46
-via 1 1.85 1.38
-
-# supplies of the precharges and the inverter
-rect m1 1.275 2.27 1.435 3.0
-rect m1 2.265 1.67 2.425 3.0
-rect m1 3.365 2.27 3.525 3.0
-rect m1 3.335 0 3.495 0.70
-
-# FML: precharge drain, inverter gates, track from the gaps
-via 1 0.845 2.40
-rect m2 0.745 1.86 0.945 2.65
-stack 2 4 0.845 $y_fml
-rect poly 3.635 0.75 3.765 2.05
-rect poly 3.33 1.65 3.70 1.95
-rect pc 3.40 1.72 3.56 1.88
-via 1 3.48 1.80
-rect m2 3.38 1.35 3.58 2.65
-stack 2 4 3.48 $y_fml
-rect m4 0 [expr {$y_fml - 0.1}] 3.63 [expr {$y_fml + 0.1}]
-
-# MISS: inverter drains, keeper gates between the keeper rows
-rect m1 3.825 0.47 4.115 2.53
-set y_gate [expr {($y_keeper_upper + $y_keeper_lower) / 2.0}]
-set gate_last 0
-for {set i 0} {$i < $keeper_upper} {incr i} {
-    set x [expr {$keeper_x0 + ($i + 0.5) * $keeper_pitch}]
-    set half [expr {$keeper_length / 2.0}]
-    rect poly [expr {$x - $half}] [expr {$y_keeper_lower + 0.075}] [expr {$x + $half}] [expr {$y_keeper_upper - 0.075}]
-    rect pc [expr {$x - 0.08}] [expr {$y_gate - 0.08}] [expr {$x + 0.08}] [expr {$y_gate + 0.08}]
-    set gate_last $x
-}
-rect m1 3.825 [expr {$y_gate - 0.08}] [expr {$gate_last + 0.13}] [expr {$y_gate + 0.08}]
-
-# keeper: metal1 on every contact for its area, then VDD on the first upper contact,
-# the fold, and MML on the last contact
-for {set i 0} {$i <= $keeper_upper} {incr i} {
-    set x [expr {$keeper_x0 + $i * $keeper_pitch}]
-    rect m1 [expr {$x - 0.16}] 2.37 [expr {$x + 0.16}] 2.66
-    if {$i >= $keeper_upper - $keeper_lower} {
-        rect m1 [expr {$x - 0.16}] 1.54 [expr {$x + 0.16}] 1.83
-    }
-}
-rect m1 [expr {$keeper_x0 - 0.08}] 2.37 [expr {$keeper_x0 + 0.08}] 3.0
-set fold_x [expr {$keeper_x0 + $keeper_upper * $keeper_pitch}]
-if {$keeper_lower > 0} {
-    rect m1 [expr {$fold_x - 0.08}] $y_keeper_lower [expr {$fold_x + 0.08}] $y_keeper_upper
-    set keeper_mml_x [expr {$fold_x - $keeper_lower * $keeper_pitch}]
-    set keeper_mml_y $y_keeper_lower
-} else {
-    set keeper_mml_x $fold_x
-    set keeper_mml_y $y_keeper_upper
-}
-via 1 $keeper_mml_x [expr {$keeper_mml_y - 0.15}]
-rect m2 [expr {$keeper_mml_x - 0.1}] [expr {$y_mml - 0.15}] [expr {$keeper_mml_x + 0.1}] $keeper_mml_y
-via 2 $keeper_mml_x $y_mml
-
-# MML: precharge drain and the track
-via 1 2.855 2.0
-rect m2 2.755 1.04 2.955 2.15
-via 2 2.855 $y_mml
-
-# MIM along the row, its plate on VSS and its top plate up to MML through TopMetal1
-box values $mim_x 1.5 $mim_x 1.5
-magic::gencell sg13g2::cap_cmim cmim w $mim_width l $mim_length guard 0 wmin 1.14 lmin 1.14
-select cell cmim
-set mim_def [instance list celldef cmim]
-delete
-set mim_half_x [expr {$mim_length / 2.0 + 0.6}]
-set mim_half_y [expr {$mim_width / 2.0 + 0.6}]
-box values [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}] [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}]
-getcell $mim_def 90
-identify cmim
-select clear
-rect m5 [expr {$mim_x + 2.55}] -0.15 [expr {$mim_x + 3.10}] 0.45
-stack 1 5 [expr {$mim_x + 2.95}] 0.0
-rect m6 [expr {$mim_x + 1.70}] 0.68 [expr {$mim_x + 4.20}] 2.32
-rect m5 [expr {$mim_x + 2.90}] 0.70 [expr {$mim_x + 4.20}] 2.30
-rect via5 [expr {$mim_x + 3.19}] 1.19 [expr {$mim_x + 3.81}] 1.81
-stack 3 5 [expr {$mim_x + 3.50}] $y_mml
-rect m3 0 [expr {$y_mml - 0.1}] [expr {$mim_x + 3.65}] [expr {$y_mml + 0.1}]
-
-save peatag_end
 
 # word row
 set segment_width [expr {4 * $cell_width + $gap_width}]
@@ -417,45 +425,48 @@ proc place {def name x y {orient 0}} {
     select clear
 }
 
-start_cell peatag_word
-for {set s 0} {$s < 4} {incr s} {
-    for {set j 0} {$j < 4} {incr j} {
-        place cam_cell cell[expr {4 * $s + $j}] [expr {$s * $segment_width + $j * $cell_width}] 0
+foreach {word_name end_name} {peatag_word peatag_end peatag_word_twin peatag_end_twin} {
+    start_cell $word_name
+    for {set s 0} {$s < 4} {incr s} {
+        for {set j 0} {$j < 4} {incr j} {
+            place cam_cell cell[expr {4 * $s + $j}] [expr {$s * $segment_width + $j * $cell_width}] 0
+        }
+        place peatag_gap gap$s [expr {$s * $segment_width + 4 * $cell_width}] 0
     }
-    place peatag_gap gap$s [expr {$s * $segment_width + 4 * $cell_width}] 0
-}
-place peatag_end end [expr {4 * $segment_width}] 0
+    place $end_name end [expr {4 * $segment_width}] 0
 
-# ports, in the order of the schematic
-set port 1
-foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
-    for {set i 0} {$i < 16} {incr i} {
-        set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
-        label_on m2 $name$i $x 1.75 $port
-        incr port
+    # ports, in the order of the schematic
+    set port 1
+    foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
+        for {set i 0} {$i < 16} {incr i} {
+            set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
+            label_on m2 $name$i $x 1.75 $port
+            incr port
+        }
     }
-}
-label_on m3 WL 1.5 $y_wl $port
-incr port
-for {set s 0} {$s < 4} {incr s} {
-    label_on m2 PRE [expr {$s * $segment_width + 4 * $cell_width + 0.30}] 2.60 $port
-}
-incr port
-label_on m2 PREB [expr {4 * $segment_width + 1.85}] 2.60 $port
-incr port
-label_on m1 MISS [expr {4 * $segment_width + 3.97}] 1.20 $port
-incr port
-label_on m1 VDD 0.8 3.0 $port
-incr port
-label_on m1 VSS 0.8 0.0 $port
+    label_on m3 WL 1.5 $y_wl $port
+    incr port
+    for {set s 0} {$s < 4} {incr s} {
+        label_on m2 PRE [expr {$s * $segment_width + 4 * $cell_width + 0.30}] 2.60 $port
+    }
+    incr port
+    label_on m2 PREB [expr {4 * $segment_width + 1.85}] 2.60 $port
+    incr port
+    label_on m1 MISS [expr {4 * $segment_width + 3.97}] 1.20 $port
+    incr port
+    label_on m1 VDD 0.8 3.0 $port
+    incr port
+    label_on m1 VSS 0.8 0.0 $port
 
-# inner nets for the benches
-label_on m3 MML 1.5 $y_mml
-label_on m4 FML 1.5 $y_fml
-for {set s 0} {$s < 4} {incr s} {
-    label_on m3 SML$s [expr {$s * $segment_width + 1.5}] $y_sml
+    # inner nets for the benches
+    label_on m3 MML 1.5 $y_mml
+    label_on m4 FML 1.5 $y_fml
+    for {set s 0} {$s < 4} {incr s} {
+        label_on m3 SML$s [expr {$s * $segment_width + 1.5}] $y_sml
+    }
+
+    save $word_name
 }
 
-save peatag_word
 writeall force
 quit -noprompt
