@@ -12,7 +12,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist layout word_schematic layout_plot typical word array plots test unit signoff clean
+.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array plots test unit signoff clean
 
 all: netlist layout word_schematic
 
@@ -32,6 +32,17 @@ build/layout/peatag_word.mag: layout/peatag_word.tcl
 word_schematic: build/peatag_word.spice
 
 build/peatag_word.spice: $(WORD_LEAVES:%=build/xschem/%.spice) spice/peatag_word.spice
+	cat $^ > $@
+
+# three rows as stacked in the array, outside CI: DRC, LVS and extraction, then the tile
+# bench at ff_hot
+TILE := tile/peatag_tile.toml
+
+tile: layout build/peatag_tile.spice
+	signoff run $(TILE) --only drc,lvs,pex
+	signoff sim $(TILE) tile --corner ff_hot
+
+build/peatag_tile.spice: build/peatag_word.spice tile/peatag_tile.spice
 	cat $^ > $@
 
 # the picture for the documents, from the GDS that the sign-off writes from the .mag

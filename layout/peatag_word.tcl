@@ -468,5 +468,47 @@ foreach {word_name end_name} {peatag_word peatag_end peatag_word_twin peatag_end
     save $word_name
 }
 
+# tile of three rows as they stand in the array: rows mirror to share their rails, and the
+# twin takes every other row
+start_cell peatag_tile
+
+# the mirrored row's origin is its top edge
+set tile_rows {peatag_word_twin 0 0 peatag_word 6.0 v peatag_word_twin 6.0 0}
+set row 0
+foreach {word_name y orient} $tile_rows {
+    place $word_name row$row 0 $y $orient
+    incr row
+}
+
+# tile ports, the columns and shared lines once and the row lines for each row
+set port 1
+foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
+        label_on m2 $name$i $x 1.75 $port
+        incr port
+    }
+}
+foreach row {0 1 2} {
+    set y [expr {$row * $row_height + ($row % 2 ? $row_height - $y_wl : $y_wl)}]
+    label_on m3 WL$row 1.5 $y $port
+    incr port
+}
+for {set s 0} {$s < 4} {incr s} {
+    label_on m2 PRE [expr {$s * $segment_width + 4 * $cell_width + 0.30}] 2.60 $port
+}
+incr port
+label_on m2 PREB [expr {4 * $segment_width + 1.85}] 2.60 $port
+incr port
+foreach row {0 1 2} {
+    set y [expr {$row * $row_height + ($row % 2 ? $row_height - 1.20 : 1.20)}]
+    label_on m1 MISS$row [expr {4 * $segment_width + 3.97}] $y $port
+    incr port
+}
+foreach y {3.0 9.0} {label_on m1 VDD 0.8 $y $port}
+incr port
+foreach y {0.0 6.0} {label_on m1 VSS 0.8 $y $port}
+
+save peatag_tile
 writeall force
 quit -noprompt
