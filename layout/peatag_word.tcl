@@ -90,11 +90,22 @@ set y_x 0.32
 set y_wl 0.73
 set y_mml 1.14
 set y_sml 1.96
-set y_fml 2.50
+set y_fml 1.55
 set y_ndiff 0.95
 set y_pdiff 2.50
 set y_track_a 1.41
 set y_track_b 2.02
+
+# FML runs mid-row on metal4 between MML and SML, with metal4 over both rails to screen it from
+# the FMLs of the rows above and below. It drops to metal2 at 2.50.
+set y_fml_drop 2.50
+
+proc rails {width} {
+    foreach layer {m1 m4} {
+        rect $layer 0 -0.12 $width 0.12
+        rect $layer 0 2.88 $width 3.12
+    }
+}
 
 # cam cell
 start_cell cam_cell
@@ -120,8 +131,7 @@ device mt4 sg13_lv_pmos 0.3 0.13 3.715 $y_pdiff
 device ms sg13_lv_nmos 0.35 0.5 4.92 $y_ndiff
 
 # rails and well
-rect m1 0 -0.12 $cell_width 0.12
-rect m1 0 2.88 $cell_width 3.12
+rails $cell_width
 rect nwell 0 2.04 $cell_width 3.39
 
 # taps under the rails
@@ -225,8 +235,7 @@ box values 0 0 0 0
 device mreset sg13_lv_nmos 0.3 0.13 0.65 $y_ndiff
 device mpull sg13_lv_nmos 0.9 0.5 1.855 1.25
 
-rect m1 0 -0.12 $gap_width 0.12
-rect m1 0 2.88 $gap_width 3.12
+rails $gap_width
 rect nwell 0 2.04 $gap_width 3.39
 rect psd 0.80 -0.16 1.50 0.16
 rect psc 1.07 -0.08 1.23 0.08
@@ -259,7 +268,8 @@ rect m3 0 [expr {$y_sml - 0.1}] 2.005 [expr {$y_sml + 0.1}]
 # FML: pull-down drain
 via 1 2.295 1.45
 rect m2 2.195 1.30 2.395 2.65
-stack 2 4 2.295 $y_fml
+stack 2 4 2.295 $y_fml_drop
+rect m4 2.195 [expr {$y_fml - 0.1}] 2.395 [expr {$y_fml_drop + 0.15}]
 
 foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $gap_width [expr {$y + 0.1}]}
 rect m4 0 [expr {$y_fml - 0.1}] $gap_width [expr {$y_fml + 0.1}]
@@ -310,8 +320,7 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
         device mkeep$i sg13_lv_pmos 0.15 $keeper_length $x $y
     }
 
-    rect m1 0 -0.12 $end_width 0.12
-    rect m1 0 2.88 $end_width 3.12
+    rails $end_width
     rect nwell 0 2.04 $end_width 3.39
     rect nwell 0.33 1.29 $end_width 2.04
     rect psd 2.55 -0.16 3.25 0.16
@@ -338,16 +347,21 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
     rect m1 3.365 2.27 3.525 3.0
     rect m1 3.335 0 3.495 0.70
 
+    # VDD tie of the metal4 over the rail (the VSS one meets the MIM plate's stack)
+    stack 1 4 [expr {$end_width - 0.5}] 3.0
+
     # FML: precharge drain, inverter gates, track from the gaps
     via 1 0.845 2.40
     rect m2 0.745 1.86 0.945 2.65
-    stack 2 4 0.845 $y_fml
+    stack 2 4 0.845 $y_fml_drop
+    rect m4 0.745 [expr {$y_fml - 0.1}] 0.945 [expr {$y_fml_drop + 0.15}]
     rect poly 3.635 0.75 3.765 2.05
     rect poly 3.33 1.65 3.70 1.95
     rect pc 3.40 1.72 3.56 1.88
     via 1 3.48 1.80
     rect m2 3.38 1.35 3.58 2.65
-    stack 2 4 3.48 $y_fml
+    stack 2 4 3.48 $y_fml_drop
+    rect m4 3.38 [expr {$y_fml - 0.1}] 3.58 [expr {$y_fml_drop + 0.15}]
     rect m4 0 [expr {$y_fml - 0.1}] 3.63 [expr {$y_fml + 0.1}]
 
     # MISS: inverter drains, keeper gates between the keeper rows
