@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/peatag.toml
 CORNER ?= tt
 
-.PHONY: all deps netlist typical word array plots test unit signoff clean
+.PHONY: all deps netlist typical word array keeper plots test unit signoff clean
 
 all: netlist
 
@@ -34,6 +34,16 @@ word: netlist
 	signoff sim $(CONFIG) word --corner $(CORNER) --samples 0
 
 array: typical
+
+# keeper charge in the all-miss searches, every corner; kept out of CI because the probe finds the
+# keeper by its connections in the schematic netlist, which an extracted row does not keep
+KEEPER_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+keeper: deps netlist
+	@for corner in $(KEEPER_CORNERS); do \
+	  signoff sim $(CONFIG) word --corner $$corner --samples 0 > /dev/null || exit 1; \
+	  echo "keeper at $$corner:"; \
+	  python3 -m measure.keeper build/signoff/peatag.sim.word/spec/word/$$corner || exit 1; \
+	done
 
 # the README plots, from the tt runs of the two testbenches
 plots: typical word

@@ -349,11 +349,11 @@ xlblb14 blb14 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlbl15 bl15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlblb15 blb15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 
-* the other 15 words on PRE and PREB: four SML resets, two precharge pMOS and the row wire
+* the other 15 words on PRE and PREB: four SML resets, two precharge pMOS and the wire
 xlpre 0 pre 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=60
 xlpreb_mml vdd preb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=15
 xlpreb_fml vdd preb vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 m=15
-cwpre pre 0 184f
+cwpre pre 0 47f ; 15 words of four 3 um runs through the segment gaps, 2.0 fF each, and the 100 um feed below the array, 17 fF
 cwpreb preb 0 32f ; 130 um from the timing block to the row ends, and 15 stubs
 
 * the slow corners find no operating point, so the run starts from rest with the

@@ -20,6 +20,14 @@ CASES = [
 # MISS is read this long before PRE rises, as the capture latch would
 SAMPLE_LEAD = 0.1e-9
 
+# interlock levels, as fractions of VDD: PRE off at the SML resets, PREB off at the precharge
+# devices, and the search lines starting to move
+PRE_LOW = 0.05
+PREB_HIGH = 0.95
+EVAL_START = 0.1
+# far below any bench time step, so a crossing is never found twice
+RESOLUTION = 1e-15
+
 
 class MeasureError(Exception):
     pass
@@ -43,6 +51,32 @@ def windows(data, half):
     return found
 
 
+def interlock(data, vdd, windows_found):
+    """Worst PRE-to-EVAL delay at VDD/2, and the smallest gap from PRE low and PREB high to EVAL leaving ground."""
+    delays = []
+    gaps = []
+    for fall, rise in windows_found:
+        # each search is read from the precharge before it, or from the start of the data
+        start = data.time[0]
+        for _ in range(len(data.time)):
+            earlier = data.crossing("v(pre)", vdd / 2, "rise", after=start + RESOLUTION, before=fall)
+            if earlier is None:
+                break
+            start = earlier
+        if data.at("v(eval)", (start + fall) / 2) > EVAL_START * vdd:
+            raise MeasureError(f"EVAL is high in the precharge before the window from {fall * 1e9:.2f} ns")
+        eval_half = data.crossing("v(eval)", vdd / 2, "rise", after=start, before=rise)
+        eval_start = data.crossing("v(eval)", EVAL_START * vdd, "rise", after=start, before=rise)
+        pre_low = data.crossing("v(pre)", PRE_LOW * vdd, "fall", after=start, before=rise)
+        preb_high = data.crossing("v(preb)", PREB_HIGH * vdd, "rise", after=start, before=rise)
+        for name, value in (("EVAL", eval_half), ("PRE", pre_low), ("PREB", preb_high)):
+            if value is None:
+                raise MeasureError(f"{name} does not reach its level in the window from {fall * 1e9:.2f} ns")
+        delays.append(eval_half - fall)
+        gaps.append(eval_start - max(pre_low, preb_high))
+    return max(delays), min(gaps)
+
+
 def figures(data):
     vdd = data.minimum("v(vdd)", data.time[0], data.time[-1])
     if not vdd > 0.5:
@@ -52,7 +86,8 @@ def figures(data):
     delays = {}
     droops = {}
     errors = 0
-    for (name, miss), (fall, rise) in zip(CASES, windows(data, half)):
+    found = windows(data, half)
+    for (name, miss), (fall, rise) in zip(CASES, found):
         missed = data.at("v(miss)", rise - SAMPLE_LEAD) > half
         errors += missed != miss
         droops[name] = (vdd - data.minimum("v(xword.mml)", fall, rise)) / vdd
@@ -73,6 +108,9 @@ def figures(data):
         result["match_delay_ns"] = max(one_miss) * 1e9
     result["refill_swing_frac"] = max(droops["four_sml"], droops["all_bits"])
     result["errors"] = errors
+    pre_eval, gap = interlock(data, vdd, found)
+    result["pre_eval_ns"] = pre_eval * 1e9
+    result["gap_pre_eval_ns"] = gap * 1e9
     missing = [name for name, delay in delays.items() if delay is None]
     return result, missing
 

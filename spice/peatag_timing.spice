@@ -24,21 +24,20 @@ xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_4 ; 22 latch gates and about 100 um of
 xwindow WINDOW CK1 CK3 VDD VSS sg13g2_nand2_1 ; minimum, two gate loads
 
 * precharge
-* PREB falls only once PRE is high, so the SMLs are reset before the FML precharge turns on. Without
-* this order the slower PRE rise let the FML precharge fight the pull-downs of every missed word.
-xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_1 ; minimum, a buf_4 input and a nand2 input
-xprebuf PRE PRESET VDD VSS sg13g2_buf_4 ; about 200 fF of row wire and 64 reset gates, buf_8 saved 18 ps of match delay at ss_cold for 4 uW
-xprebnand PRESETN PRESET PRE VDD VSS sg13g2_nand2_1 ; minimum, one buf_2 input
-xprebbuf PREB PRESETN VDD VSS sg13g2_buf_2 ; 33 fF of wire and 32 precharge gates, still settles before PRE at every corner
+* PREB rises as CK falls, a delay cell ahead of PRE, so only PRE sets when EVAL may rise. It
+* falls only once PRE is high, so the SMLs are reset before the FML precharge turns on.
+xprenand PRESET SEARCH WINDOW VDD VSS sg13g2_nand2_2 ; drives the buf_16 input
+xprebuf PRE PRESET VDD VSS sg13g2_buf_16 ; about 50 fF of wire and 64 reset gates, a short fall tail leaves the ff_hot gap to EVAL above 0.1 ns
+xsearchinv SEARCHN SEARCH VDD VSS sg13g2_inv_1 ; minimum, one gate load
+xprebgate PREBI SEARCHN CK PRE VDD VSS sg13g2_o21ai_1 ; minimum, one buffer input
+xprebbuf PREB PREBI VDD VSS sg13g2_buf_4 ; 33 fF of wire and 32 precharge gates, above 0.95 VDD before PRE is below 0.05 VDD
 
 * evaluate
-* EVAL waits for PRE low and PREB high at the drivers and then for one buffer. A delay cell here
-* grew threefold from ff_hot to ss_cold, and with no delay at all the gap at ff_hot fell to 66 ps
-* once PRE and PREB are within 5% of the rails. EVAL falls straight from CK, ahead of everything else.
-xprecheck PREREADYN PRE PREB VDD VSS sg13g2_nand2b_1 ; minimum, a light load on PRE and PREB
-xpredelay PREREADYD PREREADYN VDD VSS sg13g2_buf_1 ; about 45 ps at ff_hot, leaves 110 ps there after PRE and PREB are within 5% of the rails
-xevalnor EVALN CK PREREADYD VDD VSS sg13g2_nor2_1 ; minimum, drives one buffer
-xevalbuf EVAL EVALN VDD VSS sg13g2_buf_2 ; 32 nand inputs in the search-line drivers and about 100 um of wire, buf_4 here and on PREB moved EVAL 15 ps earlier at ss_cold
+* EVAL waits for PRE low and PREB high and falls straight from CK. Each gate is the stronger kit
+* size, because sharp edges keep the ss_cold delay short while the ff_hot gap stays above 0.1 ns.
+xprecheck PREREADYN PRE PREB VDD VSS sg13g2_nand2b_2 ; drives the nor2_2 input
+xevalnor EVALN CK PREREADYN VDD VSS sg13g2_nor2_2 ; drives the buf_8 input
+xevalbuf EVAL EVALN VDD VSS sg13g2_buf_8 ; 32 nand inputs in the search-line drivers and about 100 um of wire
 
 * write enable for the bitline drivers
 * same window as PRE, so the bitlines hold until every word line is low

@@ -30,7 +30,7 @@ xreset0 SML0 PRE VSS sml_reset
 xreset1 SML1 PRE VSS sml_reset
 xreset2 SML2 PRE VSS sml_reset
 xreset3 SML3 PRE VSS sml_reset
-xmml MML PREB VDD VSS mml_pre
+xmml MML PREB MISS VDD VSS mml_pre
 xfml SML0 SML1 SML2 SML3 PREB FML MISS VDD VSS fml
 
 * wire loads, Metal2 at 0.17 fF/um

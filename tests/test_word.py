@@ -69,3 +69,28 @@ def test_unset_folder_fails():
     done = subprocess.run([sys.executable, "-m", "measure.word"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_known_interlock():
+    result, _ = measure("word_interlock.dat")
+    assert result["pre_eval_ns"] == pytest.approx(0.3, abs=0.003)
+    # EVAL at 0.1 VDD 0.31 ns after PRE starts to fall, PRE at 0.05 VDD and PREB at 0.95 VDD after 0.095 ns
+    assert result["gap_pre_eval_ns"] == pytest.approx(0.215, abs=0.003)
+
+
+@pytest.mark.parametrize("name", ["word_interlock_rising.dat", "word_interlock_falling.dat"])
+def test_interlock_worst_of_in_both_orders(name):
+    result, _ = measure(name)
+    assert result["pre_eval_ns"] == pytest.approx(0.4, abs=0.003)
+    # set by the window whose PREB is 0.1 ns late, not by the fastest EVAL
+    assert result["gap_pre_eval_ns"] == pytest.approx(0.035, abs=0.003)
+
+
+def test_eval_ahead_of_pre_gives_a_negative_gap():
+    result, _ = measure("word_interlock_early.dat")
+    assert result["gap_pre_eval_ns"] == pytest.approx(-0.285, abs=0.003)
+
+
+def test_eval_upside_down_fails():
+    with pytest.raises(word.MeasureError):
+        measure("word_interlock_swapped.dat")

@@ -7,8 +7,9 @@ S {}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=MML}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=PREB}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=MISS}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MP
 l=0.13u
 w=1.0u
@@ -22,65 +23,39 @@ C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {precharge, refills about 33 fF from the balance voltage well inside 4.5 ns} 160 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 100 0 0 {name=MKI
-l=4.0u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MK1
+l=2u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 70 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 100 0 0 {name=l6 sig_type=std_logic lab=MML}
-C {lab_pin.sym} 480 130 0 1 {name=l7 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 480 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {keeper inverter, long weak pMOS so the inverter draws under 0.1 uA at the tt balance voltage} 420 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MKN
-l=1.0u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 70 0 1 {name=l9 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=MML}
-C {lab_pin.sym} 740 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {keeper inverter, holds KB low, so the keeper stays on through a miss and only the limiter sets its current} 680 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 100 0 0 {name=MKS
-l=0.13u
+C {lab_pin.sym} 220 290 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 320 0 0 {name=l6 sig_type=std_logic lab=MISS}
+C {lab_pin.sym} 220 350 0 1 {name=l7 sig_type=std_logic lab=K1}
+C {lab_pin.sym} 220 320 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {keeper, gate on MISS: holds a matching word and turns off in a miss. Its channel, not its current, sets its charge in a miss, and two 2 um devices gave the least} 160 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 320 0 0 {name=MK2
+l=2u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 70 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 1000 130 0 1 {name=l15 sig_type=std_logic lab=KM}
-C {lab_pin.sym} 1000 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {keeper switch, minimum so KB couples little charge into MML} 940 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MKL
-l=16u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=KM}
-C {lab_pin.sym} 180 320 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 350 0 1 {name=l19 sig_type=std_logic lab=MML}
-C {lab_pin.sym} 220 320 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {keeper limiter, gate on VSS, about 0.25 uA at ss_cold with MML at 0.65 VDD} 160 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=CM
+C {lab_pin.sym} 480 290 0 1 {name=l9 sig_type=std_logic lab=K1}
+C {lab_pin.sym} 440 320 0 0 {name=l10 sig_type=std_logic lab=MISS}
+C {lab_pin.sym} 480 350 0 1 {name=l11 sig_type=std_logic lab=MML}
+C {lab_pin.sym} 480 320 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {keeper, second of the stack, no device longer than 2 um} 420 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 540 0 0 {name=CM
 model=cap_cmim
-w=2.4u
-l=2.4u
+w=1.5u
+l=3.9u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 460 290 0 1 {name=l21 sig_type=std_logic lab=MML}
-C {lab_pin.sym} 460 350 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {MIM over the row, about 9 fF, keeps the all-miss refill swing under 0.5 VDD at every corner} 420 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 510 0 1 {name=l13 sig_type=std_logic lab=MML}
+C {lab_pin.sym} 200 570 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {MIM, about 9 fF so C_MML is at least 3.5 C_SML, drawn long and narrow so its Metal5 plate fits the 3.0 um row} 160 590 0 0 0.2 0.2 {}

@@ -25,13 +25,21 @@ def steps(start_level, changes):
     return points
 
 
-def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8):
-    """delays in ns per miss case, droops as a fraction of VDD per case."""
-    pre, fml, mml = [], [], []
+def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8, evals=None, prebs=None,
+              inverted_eval=False):
+    """delays in ns per miss case, droops as a fraction of VDD per case.
+
+    evals and prebs, where given, hold for each window the delay in ns from PRE starting to fall
+    to EVAL and to PREB starting to rise. Otherwise PREB and EVAL are the complement of PRE.
+    """
+    pre, fml, mml, preb, evaluate = [], [], [], [], []
     for index, name in enumerate(CASES[:windows]):
         fall = (5 + 10 * index) * 1e-9
         rise = fall + 5e-9
         pre += [(fall, 0.0), (rise, VDD)]
+        if evals is not None:
+            preb += [(fall + prebs[index] * 1e-9, VDD), (rise + 0.3e-9, 0.0)]
+            evaluate += [(fall + evals[index] * 1e-9, VDD), (rise - 0.5e-9, 0.0)]
         mml += [(fall + 0.2e-9, VDD * (1 - droops.get(name, 0.0))), (rise + 0.5e-9, VDD)]
         if name == "match":
             fml += [(fall + 4e-9, VDD * match_floor), (rise, VDD)]
@@ -45,6 +53,11 @@ def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8):
         "v(xword.fml)": steps(VDD, fml),
         "v(vdd)": [(0.0, VDD)],
     }
+    if evals is not None:
+        signals["v(preb)"] = steps(0.0, preb)
+        signals["v(eval)"] = steps(0.0, evaluate)
+        if inverted_eval:
+            signals["v(eval)"] = [(time, VDD - level) for time, level in signals["v(eval)"]]
     if inverted_pre:
         signals["v(pre)"] = [(time, VDD - level) for time, level in signals["v(pre)"]]
     grid = sorted({0.0, stop} | {time for points in signals.values() for time, _ in points})
@@ -56,9 +69,10 @@ def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8):
         return np.interp(grid, times, levels)
 
     columns = {name: sample(points) for name, points in signals.items()}
-    columns["v(preb)"] = VDD - columns["v(pre)"]
+    if evals is None:
+        columns["v(preb)"] = VDD - columns["v(pre)"]
+        columns["v(eval)"] = columns["v(preb)"]
     columns["v(clk)"] = columns["v(pre)"]
-    columns["v(eval)"] = columns["v(preb)"]
     columns["v(miss)"] = VDD - columns["v(xword.fml)"]
     for segment in range(4):
         columns[f"v(xword.sml{segment})"] = np.zeros_like(grid)
@@ -74,6 +88,8 @@ def write(name, columns, names=NAMES):
 
 
 OTHERS = {"two_sml": 0.7, "four_sml": 1.5, "all_bits": 0.5}
+KNOWN = {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS}
+DROOPS = {"four_sml": 0.5, "all_bits": 0.25}
 
 if __name__ == "__main__":
     write("word_known.dat", waveforms(
@@ -99,5 +115,17 @@ if __name__ == "__main__":
         {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
         {"four_sml": 0.5, "all_bits": 0.25}),
         [name for name in NAMES if name != "v(xword.fml)"])
+    # EVAL 0.3 ns after PRE starts to fall, PREB rising with PRE falling
+    write("word_interlock.dat", waveforms(KNOWN, DROOPS, evals=[0.3] * 8, prebs=[0.0] * 8))
+    # the slowest EVAL and the latest PREB sit in different windows, first in one order, then the other
+    write("word_interlock_rising.dat", waveforms(
+        KNOWN, DROOPS, evals=[0.2, 0.22, 0.24, 0.26, 0.28, 0.3, 0.32, 0.4], prebs=[0.0, 0.1] + [0.0] * 6))
+    write("word_interlock_falling.dat", waveforms(
+        KNOWN, DROOPS, evals=[0.4, 0.32, 0.3, 0.28, 0.26, 0.24, 0.22, 0.2], prebs=[0.0] * 6 + [0.1, 0.0]))
+    # EVAL rising ahead of PRE falling
+    write("word_interlock_early.dat", waveforms(KNOWN, DROOPS, evals=[0.3] * 7 + [-0.2], prebs=[0.0] * 8))
+    # EVAL upside down, so high through the precharge
+    write("word_interlock_swapped.dat", waveforms(
+        KNOWN, DROOPS, evals=[0.3] * 8, prebs=[0.0] * 8, inverted_eval=True))
     with open(os.path.join(FOLDER, "word_garbled.dat"), "w") as handle:
         handle.write(" ".join(NAMES) + "\n0 1.2 1.2\n1e-9 1.2 oops 0 0 0 0 0 0 0 0 0 0\n")
