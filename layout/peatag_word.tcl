@@ -1,8 +1,8 @@
 scalegrid 1 2
 drc off
 
-# keeper stack, sizes still open
-set keeper_count 4
+# keeper stack
+set keeper_count 2
 set keeper_length 2.0
 
 # row pitch and block widths, um
