@@ -233,7 +233,7 @@ box values 0 0 0 0
 
 # SML reset, VSS-PRE-SML, and FML pull-down, VSS-SML-FML
 device mreset sg13_lv_nmos 0.3 0.13 0.65 $y_ndiff
-device mpull sg13_lv_nmos 0.9 0.5 1.855 1.25
+device mpull sg13_lv_nmos 1.1 0.5 1.855 1.15
 
 rails $gap_width
 rect nwell 0 2.04 $gap_width 3.39
