@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := cam_cell sml_reset mml_pre fml sl_drv bl_drv
+LEAVES := cam_cell sml_reset mml_pre fml sl_drv bl_drv data_latch capture_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/peatag.toml
 CORNER ?= tt

@@ -18,7 +18,8 @@ xsearch search search_src vbench 0 sg13g2_buf_1
 xwrite write write_src vbench 0 sg13g2_buf_1
 
 * timing block, and a word-line driver in place of the decoder
-xtiming clk search write pre preb eval wen wlen capture latch vdd 0 peatag_timing
+xtiming clk search write pre preb eval wen wlen capture captureb capturem capturemb latch latchb vdd 0
++ peatag_timing
 xwl wl wlen vdd 0 sg13g2_buf_4
 
 * key and write data, pattern 0xa5c3 written after its complement

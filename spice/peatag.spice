@@ -10,11 +10,12 @@
 * timing
 * The clock buffer is the one at the timing block's input. A second one here would delay LATCH
 * falling against the 0.3 ns hold limit.
-xtiming CLK SEARCH WRITE PRE PREB EVAL WEN WLEN CAPTURE LATCH VDD_TIMING VSS peatag_timing
+xtiming CLK SEARCH WRITE PRE PREB EVAL WEN WLEN CAPTURE CAPTUREB CAPTUREM CAPTUREMB LATCH LATCHB
++ VDD_TIMING VSS peatag_timing
 
 * latches, decoder and match capture
 xio DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ ADDR0 ADDR1 ADDR2 ADDR3 WE SE RST_N LATCH WLEN CAPTURE
++ ADDR0 ADDR1 ADDR2 ADDR3 WE SE RST_N LATCH LATCHB WLEN CAPTURE CAPTUREB CAPTUREM CAPTUREMB
 + MISS0 MISS1 MISS2 MISS3 MISS4 MISS5 MISS6 MISS7 MISS8 MISS9 MISS10 MISS11 MISS12 MISS13 MISS14 MISS15
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -218,11 +219,18 @@ cwen WEN VSS 17f
 * 60 um from the timing block to the decoder
 cwlen WLEN VSS 10.2f
 cwrite WRITE VSS 10.2f
-* 100 um across the latches and to the match latches at the right end of the rows
-ccapture CAPTURE VSS 17f
+* 100 um from the control latches to the timing block and the SEARCHQ latch beside it
 csearch SEARCH VSS 17f
-* the same 100 um and 72 um more along the data latches below the columns
+* 10 um from the timing block to the SEARCHQ latch
+ccapture CAPTURE VSS 1.7f
+ccaptureb CAPTUREB VSS 1.7f
+* 100 um along the bottom to the match latches at the right end of the rows, which hold their own column
+ccapturem CAPTUREM VSS 17f
+ccapturemb CAPTUREMB VSS 17f
+* LATCH runs 100 um to the control and address latches and 72 um more along the data latches
+* below the columns, LATCHB only the 100 um to and along the data latches
 clatch LATCH VSS 29.2f
+clatchb LATCHB VSS 17f
 
 * latched data
 * 10 um from each data latch to the two drivers of its column

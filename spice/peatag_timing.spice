@@ -1,4 +1,5 @@
-.subckt peatag_timing CLK SEARCH WRITE PRE PREB EVAL WEN WLEN CAPTURE LATCH VDD VSS
+.subckt peatag_timing CLK SEARCH WRITE PRE PREB EVAL WEN WLEN CAPTURE CAPTUREB CAPTUREM CAPTUREMB
++ LATCH LATCHB VDD VSS
 
 * clock buffer
 xclkbuf CK CLK VDD VSS sg13g2_buf_1 ; three gate inputs, a larger buffer only adds its own switching
@@ -10,14 +11,30 @@ xdelay2 CK2 CK1 VDD VSS sg13g2_dlygate4sd3_1 ; capture pulse width, the longest 
 xdelay3 CK3 CK2 VDD VSS sg13g2_dlygate4sd2_1 ; capture close to latch open and PRE rise, holds the 100 ps margin at ff_hot
 
 * capture pulse
-xcapture CAPTUREN CK2 CK1 VDD VSS sg13g2_nor2b_1 ; minimum, drives one buffer
-xcapturebuf CAPTURE CAPTUREN VDD VSS sg13g2_buf_2 ; two gates in peatag_io and 100 um of wire, buf_1 edges cut the gated pulse to 0.92 VDD at ss_cold
+* CAPTUREPN starts straight from CK1 rising and CAPTUREP follows it through one inverter on both
+* edges, so the two have the same width. A nor2b for CAPTUREP started it through its own inverter
+* and a stacked pull-up, and the gated pulse reached only 0.92 VDD at ss_cold.
+xcapturen CAPTUREPN CK2 CK1 VDD VSS sg13g2_nand2b_1 ; minimum, low from CK1 rising to CK2 rising, two gate inputs
+xcapture CAPTUREP CAPTUREPN VDD VSS sg13g2_inv_1 ; minimum, two gate inputs
 
-* input latch gate
-* falls straight from the CLK pin, bypassing the clock buffer, so the inputs close well before the
-* 0.3 ns hold limit. It rises after the capture pulse.
+* capture clocks of the SEARCHQ latch, which sits beside this block
+xcapturebuf CAPTURE CAPTUREPN VDD VSS sg13g2_inv_1 ; one latch and a short wire
+xcapturebbuf CAPTUREB CAPTUREP VDD VSS sg13g2_inv_1 ; one latch and a short wire
+
+* capture clocks of the MISS latches, only in a search
+* CAPTUREMB lags CAPTUREM by one small inverter on both edges, and both close well before PRE rises.
+xcapturemnand CAPTUREMN CAPTUREP SEARCH VDD VSS sg13g2_nand2_2 ; sharp edges into two inverters
+xcapturembuf CAPTUREM CAPTUREMN VDD VSS sg13g2_inv_2 ; 16 latches and about 140 um of wire, full swing within the pulse at ss_cold
+xcapturemninv CAPTUREMP CAPTUREMN VDD VSS sg13g2_inv_1 ; minimum, one inverter input
+xcapturembbuf CAPTUREMB CAPTUREMP VDD VSS sg13g2_inv_2 ; as CAPTUREM
+
+* input latch clocks
+* LATCH falls and LATCHB rises straight from the CLK pin, bypassing the clock buffer, so the inputs
+* close well before the 0.3 ns hold limit. LATCHB leads LATCH by one inverter on both edges, and the
+* latches open only after the capture pulse.
+xlatchbnand LATCHB CLK CK3 VDD VSS sg13g2_nand2_2 ; 16 latches and about 100 um of wire along them
 xlatchnand LATCHN CLK CK3 VDD VSS sg13g2_nand2_2 ; drives the inv_4 input quickly
-xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_4 ; 22 latch gates and about 100 um of wire
+xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_4 ; 16 latches, three kit gates and about 170 um of wire, inv_2 let LATCH fall 190 ps after CLK at ss_cold
 
 * evaluate window
 * high from CK1 falling to CK3 rising
