@@ -354,7 +354,7 @@ xlblb15 blb15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
 xlpre 0 pre 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=60
 xlpreb_mml vdd preb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=15
 xlpreb_fml vdd preb vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 m=15
-cwpre pre 0 184f
+cwpre pre 0 47f ; their runs through the segment gaps and the 100 um feed below the array
 cwpreb preb 0 32f ; 130 um from the timing block to the row ends, and 15 stubs
 
 * the slow corners find no operating point, so the run starts from rest with the

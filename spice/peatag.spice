@@ -209,8 +209,9 @@ cblb14 BLB14 VSS 10.2f
 cblb15 BLB15 VSS 10.2f
 
 * control wires
-* PRE climbs 60 um up the left edge to the rows, whose own runs are in the word
-cpre PRE VSS 10.2f
+* PRE reaches the rows in four vertical runs through the segment gaps, whose pieces are in the word.
+* The runs are joined only by a feed of about 100 um below the array.
+cpre PRE VSS 17f
 * PREB reaches only the precharge devices at the row ends, 130 um along the bottom and up the right edge
 cpreb PREB VSS 22.1f
 * 100 um along the driver strip below the columns

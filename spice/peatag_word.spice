@@ -40,7 +40,7 @@ csml1 SML1 VSS 2.72f ; 16 um
 csml2 SML2 VSS 2.72f ; 16 um
 csml3 SML3 VSS 2.72f ; 16 um
 cwl WL VSS 12.2f ; 72 um
-cpre PRE VSS 12.2f ; 72 um
+cpre PRE VSS 2.0f ; four 3 um runs through the segment gaps
 cpreb PREB VSS 0.68f ; 4 um stub, both precharge devices sit at the row end
 cfml FML VSS 10.9f ; 64 um
 .ends peatag_word
