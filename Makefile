@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/peatag.toml
 CORNER ?= tt
 
-.PHONY: all deps netlist typical word array plots test unit signoff clean
+.PHONY: all deps netlist typical word array power plots test unit signoff clean
 
 all: netlist
 
@@ -34,6 +34,27 @@ word: netlist
 	signoff sim $(CONFIG) word --corner $(CORNER) --samples 0
 
 array: typical
+
+# short power bench of the whole macro at tt, outside the sign-off, with its options
+POWER := build/power
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+power: deps netlist
+	@mkdir -p $(POWER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(POWER)/
+	ln -sfn $(CURDIR)/spice $(POWER)/spice
+	{ sed -n 1p benches/power.sp; \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_tt"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib cap_typ"; \
+	  echo ".lib $(MODELS)/cornerRES.lib res_typ"; \
+	  echo ".option $$(sed -n 's/^options = "\(.*\)"/\1/p' $(CONFIG))"; \
+	  echo ".temp 27"; \
+	  echo ".param vdd=1.2"; \
+	  echo ".include $(STDCELLS)"; \
+	  for leaf in $(LEAVES); do echo ".include $(CURDIR)/build/xschem/$$leaf.spice"; done; \
+	  sed 1d benches/power.sp; } > $(POWER)/run.sp
+	cd $(POWER) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	python3 -m measure.power $(POWER)
 
 # the README plots, from the tt runs of the two testbenches
 plots: typical word

@@ -94,13 +94,20 @@ and draws the two plots below from them with `scripts/plot_word.py` and
 `scripts/plot_array.py`, which generate `doc/word_waveforms.png` and
 `doc/array_match.png`.
 
+`make power` runs the power testbench, eight all-miss searches of the whole
+macro at tt with the key alternating between complements, outside the
+sign-off. It takes about 3.5 minutes and prints the power of each block group
+and the total over the last five cycles. On the circuits of commit 5653a8c,
+which are those of the results above, it read 430.4 uW where the array
+testbench reads 430.7 uW, with every group within 0.4 uW.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: cam_cell, sml_reset, mml_pre, fml, sl_drv, bl_drv |
+| `xschem/` | leaf cells: cam_cell, sml_reset, mml_pre, fml, sl_drv, bl_drv, data_latch, capture_latch |
 | `spice/` | hand-written levels above the leaves: peatag_word, peatag_timing, peatag_io, peatag |
-| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads) and array (the whole macro), and the array pattern generator with its output |
+| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads), array (the whole macro) and power (the whole macro, all-miss searches only), and the array pattern generator with its output |
 | `measure/` | post-processing of the testbench waveforms into figures |
 | `signoff/` | the sign-off configuration, the specification's limits and the open list |
 | `doc/` | datasheet, design review, design notes and plots |
