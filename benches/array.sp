@@ -76,7 +76,8 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(match15)
 + v(vdd_array) v(vdd_sl) v(vdd_bl) v(vdd_timing) v(vdd_io) i(varray) i(vsl) i(vbl)
 + i(vtiming) i(vio)
-+ v(xcore.eval) v(xcore.latch) v(xcore.pre) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4)
++ v(xcore.eval) v(xcore.latch) v(xcore.latchb) v(xcore.capture) v(xcore.captureb) v(xcore.capturem)
++ v(xcore.capturemb) v(xcore.pre) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4)
 + v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12)
 + v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
 + v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7)
@@ -91,7 +92,8 @@ wrdata array.dat v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(matc
 + v(match15)
 + v(vdd_array) v(vdd_sl) v(vdd_bl) v(vdd_timing) v(vdd_io) i(varray) i(vsl) i(vbl)
 + i(vtiming) i(vio)
-+ v(xcore.eval) v(xcore.latch) v(xcore.pre) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4)
++ v(xcore.eval) v(xcore.latch) v(xcore.latchb) v(xcore.capture) v(xcore.captureb) v(xcore.capturem)
++ v(xcore.capturemb) v(xcore.pre) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4)
 + v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12)
 + v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
 + v(xcore.sl0) v(xcore.sl1) v(xcore.sl2) v(xcore.sl3) v(xcore.sl4) v(xcore.sl5) v(xcore.sl6) v(xcore.sl7)

@@ -193,6 +193,29 @@ def gaps(data, cycles, rises, falls):
     return min(eval_latch), min(wl_latch), min(sl_pre)
 
 
+def clocks(data, cycles, rises, falls, period):
+    """Smallest swing of the capture clocks as a fraction of VDD, and the latest close of the input
+    latches after CLK falls in seconds. The capture pulse after each cycle is read in the first half
+    of the next, the gated pair only after a search."""
+    swings, closes = [], []
+    for cycle in cycles[:-1]:
+        start = rises[cycle.index + 1]
+        stop = start + period / 2
+        vdd = data.at("v(vdd_timing)", start)
+        pairs = [("capture", "captureb")] + ([("capturem", "capturemb")] if cycle.search else [])
+        for high, low in pairs:
+            swings.append(data.maximum(f"v(xcore.{high})", start, stop) / vdd)
+            swings.append(1 - data.minimum(f"v(xcore.{low})", start, stop) / vdd)
+        if cycle.index:
+            fall = falls[cycle.index]
+            half = data.at("v(vdd_timing)", fall) / 2
+            window = (fall - period / 4, fall + period / 4)
+            latch = need(data.crossing("v(xcore.latch)", half, "fall", *window), f"LATCH fall in cycle {cycle.index}")
+            latchb = need(data.crossing("v(xcore.latchb)", half, "rise", *window), f"LATCHB rise in cycle {cycle.index}")
+            closes.append(max(latch, latchb) - fall)
+    return min(swings), max(closes)
+
+
 def stray_word_lines(data, cycles, falls):
     """Word lines that rise above 0.2 V in a cycle that does not write their word."""
     stray = 0
@@ -223,11 +246,14 @@ def measure(folder, pattern=PATTERN):
         figures.update({f"power_{name}_uw": value * 1e6 for name, value in power.items()})
         eval_latch, wl_latch, sl_pre = gaps(data, cycles, rises, falls)
         figures["stray_wl"] = stray_word_lines(data, cycles, falls)
+        capture_swing, latch_close = clocks(data, cycles, rises, falls, period)
     except waves.WaveError as error:
         raise MeasureError(str(error)) from error
     figures["gap_eval_latch_ns"] = eval_latch * 1e9
     figures["gap_wl_latch_ns"] = wl_latch * 1e9
     figures["gap_sl_pre_ns"] = sl_pre * 1e9
+    figures["capture_swing_frac"] = capture_swing
+    figures["latch_close_ns"] = latch_close * 1e9
     return figures
 
 

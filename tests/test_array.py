@@ -27,12 +27,14 @@ def step(points, when, level):
 
 
 def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=None, drop=None, no_eval_fall=None,
-              glitch=None):
+              glitch=None, runt=None, late_latchb=None):
     """Ideal waveforms of the named vectors for a cycle list, with chosen gaps and faults."""
     eval_gaps, wl_gaps, sl_gaps = eval_gaps or {}, wl_gaps or {}, sl_gaps or {}
     stop = (len(cycles) + 1) * period
     signals = {"v(clk)": [(0.0, VDD)], "v(xcore.eval)": [(0.0, 0.0)], "v(xcore.latch)": [(0.0, VDD)],
-               "v(xcore.pre)": [(0.0, VDD)]}
+               "v(xcore.latchb)": [(0.0, 0.0)], "v(xcore.pre)": [(0.0, VDD)]}
+    signals.update({f"v(xcore.{name})": [(0.0, 0.0)] for name in ("capture", "capturem")})
+    signals.update({f"v(xcore.{name})": [(0.0, VDD)] for name in ("captureb", "capturemb")})
     signals.update({f"v(match{word})": [(0.0, 0.0)] for word in range(array.WORDS)})
     signals.update({f"v(xcore.wl{word})": [(0.0, 0.0)] for word in range(array.WORDS)})
     for line in ("sl", "slb"):
@@ -44,6 +46,17 @@ def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=
         step(signals["v(clk)"], end, VDD)
         step(signals["v(xcore.latch)"], fall + 0.1 * NS, 0.0)
         step(signals["v(xcore.latch)"], end + LATCH_OPENS, VDD)
+        step(signals["v(xcore.latchb)"], fall + (late_latchb or {}).get(cycle.index, 0.05 * NS), VDD)
+        step(signals["v(xcore.latchb)"], end + LATCH_OPENS - 0.05 * NS, 0.0)
+        pairs = [("capture", "captureb")] + ([("capturem", "capturemb")] if cycle.search else [])
+        for high, low in pairs:
+            levels = {high: VDD, low: 0.0}
+            levels.update((runt or {}).get((cycle.index, high), {}))
+            levels.update((runt or {}).get((cycle.index, low), {}))
+            for name, level in levels.items():
+                rest = signals[f"v(xcore.{name})"][-1][1]
+                step(signals[f"v(xcore.{name})"], end + 0.5 * NS, level)
+                step(signals[f"v(xcore.{name})"], end + 0.8 * NS, rest)
         if cycle.search:
             step(signals["v(xcore.pre)"], fall + 0.2 * NS, 0.0)
             if cycle.index != no_eval_fall:
@@ -145,6 +158,26 @@ def test_clean_run_gives_known_figures(tmp_path):
     assert figures["gap_eval_latch_ns"] == pytest.approx(0.5, abs=1e-3)
     assert figures["gap_wl_latch_ns"] == pytest.approx(0.6, abs=1e-3)
     assert figures["gap_sl_pre_ns"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["capture_swing_frac"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["latch_close_ns"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.6), (0.6, 0.9)])
+def test_smallest_capture_swing_in_either_order(tmp_path, first, second):
+    figures = run(tmp_path, runt={(19, "capturem"): {"capturem": first * VDD},
+                                  (21, "capturemb"): {"capturemb": (1 - second) * VDD}})
+    assert figures["capture_swing_frac"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_runt_on_the_ungated_complement_counts(tmp_path):
+    figures = run(tmp_path, runt={(3, "captureb"): {"captureb": 0.5 * VDD}})
+    assert figures["capture_swing_frac"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.15), (0.15, 0.25)])
+def test_latest_latch_close_in_either_order(tmp_path, first, second):
+    figures = run(tmp_path, late_latchb={5: first * NS, 22: second * NS})
+    assert figures["latch_close_ns"] == pytest.approx(0.25, abs=1e-3)
 
 
 def test_word_line_pulse_of_another_word_is_stray(tmp_path):
