@@ -33,8 +33,8 @@ xcapturembbuf CAPTUREMB CAPTUREMP VDD VSS sg13g2_inv_2 ; as CAPTUREM
 * close well before the 0.3 ns hold limit. LATCHB leads LATCH by one inverter on both edges, and the
 * latches open only after the capture pulse.
 xlatchbnand LATCHB CLK CK3 VDD VSS sg13g2_nand2_2 ; 16 latches and about 100 um of wire along them
-xlatchnand LATCHN CLK CK3 VDD VSS sg13g2_nand2_2 ; drives the inv_4 input quickly
-xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_4 ; 16 latches, three kit gates and about 170 um of wire, inv_2 let LATCH fall 190 ps after CLK at ss_cold
+xlatchnand LATCHN CLK CK3 VDD VSS sg13g2_nand2_1 ; drives one inverter input
+xlatchbuf LATCH LATCHN VDD VSS sg13g2_inv_2 ; 16 latches, three kit gates and about 170 um of wire, falls 0.19 ns after CLK at ss_cold
 
 * evaluate window
 * high from CK1 falling to CK3 rising
