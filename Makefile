@@ -5,14 +5,15 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := cam_cell sml_reset mml_pre fml sl_drv bl_drv
+LEAVES := cam_cell sml_reset mml_pre fml sl_drv bl_drv data_latch capture_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/peatag.toml
+EXTRA := extra/peatag.toml
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array keeper plots test unit signoff clean
+.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array keeper power crossings plots test unit signoff clean
 
 all: netlist layout word_schematic
 
@@ -78,6 +79,10 @@ keeper: deps netlist
 	  echo "keeper at $$corner:"; \
 	  python3 -m measure.keeper build/signoff/peatag.sim.word/spec/word/$$corner || exit 1; \
 	done
+
+# short power bench of the whole macro at tt, outside the sign-off
+power: deps netlist layout word_schematic
+	signoff sim $(EXTRA) power --corner tt --samples 0
 
 # the README plots, from the tt runs of the two testbenches
 plots: typical word
