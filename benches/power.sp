@@ -3,71 +3,72 @@ Peatag power bench, all-miss searches at 100 MHz with the key alternating betwee
 .include spice/peatag.spice
 
 * The run starts from rest (uic) with the stores holding the array bench's pattern, against which
-* both keys miss all four SMLs of every word. The first three cycles settle the macro.
-.ic v(xcore.xword0.xcell0.d)=0 v(xcore.xword0.xcell0.db)={vdd} v(xcore.xword0.xcell1.d)={vdd} v(xcore.xword0.xcell1.db)=0 v(xcore.xword0.xcell2.d)={vdd} v(xcore.xword0.xcell2.db)=0 v(xcore.xword0.xcell3.d)=0 v(xcore.xword0.xcell3.db)={vdd}
-+ v(xcore.xword0.xcell4.d)=0 v(xcore.xword0.xcell4.db)={vdd} v(xcore.xword0.xcell5.d)=0 v(xcore.xword0.xcell5.db)={vdd} v(xcore.xword0.xcell6.d)=0 v(xcore.xword0.xcell6.db)={vdd} v(xcore.xword0.xcell7.d)={vdd} v(xcore.xword0.xcell7.db)=0
-+ v(xcore.xword0.xcell8.d)=0 v(xcore.xword0.xcell8.db)={vdd} v(xcore.xword0.xcell9.d)=0 v(xcore.xword0.xcell9.db)={vdd} v(xcore.xword0.xcell10.d)=0 v(xcore.xword0.xcell10.db)={vdd} v(xcore.xword0.xcell11.d)={vdd} v(xcore.xword0.xcell11.db)=0
-+ v(xcore.xword0.xcell12.d)=0 v(xcore.xword0.xcell12.db)={vdd} v(xcore.xword0.xcell13.d)=0 v(xcore.xword0.xcell13.db)={vdd} v(xcore.xword0.xcell14.d)=0 v(xcore.xword0.xcell14.db)={vdd} v(xcore.xword0.xcell15.d)={vdd} v(xcore.xword0.xcell15.db)=0
-.ic v(xcore.xword1.xcell0.d)={vdd} v(xcore.xword1.xcell0.db)=0 v(xcore.xword1.xcell1.d)={vdd} v(xcore.xword1.xcell1.db)=0 v(xcore.xword1.xcell2.d)={vdd} v(xcore.xword1.xcell2.db)=0 v(xcore.xword1.xcell3.d)=0 v(xcore.xword1.xcell3.db)={vdd}
-+ v(xcore.xword1.xcell4.d)=0 v(xcore.xword1.xcell4.db)={vdd} v(xcore.xword1.xcell5.d)=0 v(xcore.xword1.xcell5.db)={vdd} v(xcore.xword1.xcell6.d)=0 v(xcore.xword1.xcell6.db)={vdd} v(xcore.xword1.xcell7.d)={vdd} v(xcore.xword1.xcell7.db)=0
-+ v(xcore.xword1.xcell8.d)=0 v(xcore.xword1.xcell8.db)={vdd} v(xcore.xword1.xcell9.d)=0 v(xcore.xword1.xcell9.db)={vdd} v(xcore.xword1.xcell10.d)=0 v(xcore.xword1.xcell10.db)={vdd} v(xcore.xword1.xcell11.d)={vdd} v(xcore.xword1.xcell11.db)=0
-+ v(xcore.xword1.xcell12.d)=0 v(xcore.xword1.xcell12.db)={vdd} v(xcore.xword1.xcell13.d)=0 v(xcore.xword1.xcell13.db)={vdd} v(xcore.xword1.xcell14.d)=0 v(xcore.xword1.xcell14.db)={vdd} v(xcore.xword1.xcell15.d)={vdd} v(xcore.xword1.xcell15.db)=0
-.ic v(xcore.xword2.xcell0.d)={vdd} v(xcore.xword2.xcell0.db)=0 v(xcore.xword2.xcell1.d)=0 v(xcore.xword2.xcell1.db)={vdd} v(xcore.xword2.xcell2.d)=0 v(xcore.xword2.xcell2.db)={vdd} v(xcore.xword2.xcell3.d)={vdd} v(xcore.xword2.xcell3.db)=0
-+ v(xcore.xword2.xcell4.d)=0 v(xcore.xword2.xcell4.db)={vdd} v(xcore.xword2.xcell5.d)=0 v(xcore.xword2.xcell5.db)={vdd} v(xcore.xword2.xcell6.d)=0 v(xcore.xword2.xcell6.db)={vdd} v(xcore.xword2.xcell7.d)=0 v(xcore.xword2.xcell7.db)={vdd}
-+ v(xcore.xword2.xcell8.d)={vdd} v(xcore.xword2.xcell8.db)=0 v(xcore.xword2.xcell9.d)=0 v(xcore.xword2.xcell9.db)={vdd} v(xcore.xword2.xcell10.d)=0 v(xcore.xword2.xcell10.db)={vdd} v(xcore.xword2.xcell11.d)={vdd} v(xcore.xword2.xcell11.db)=0
-+ v(xcore.xword2.xcell12.d)=0 v(xcore.xword2.xcell12.db)={vdd} v(xcore.xword2.xcell13.d)={vdd} v(xcore.xword2.xcell13.db)=0 v(xcore.xword2.xcell14.d)=0 v(xcore.xword2.xcell14.db)={vdd} v(xcore.xword2.xcell15.d)=0 v(xcore.xword2.xcell15.db)={vdd}
-.ic v(xcore.xword3.xcell0.d)={vdd} v(xcore.xword3.xcell0.db)=0 v(xcore.xword3.xcell1.d)=0 v(xcore.xword3.xcell1.db)={vdd} v(xcore.xword3.xcell2.d)=0 v(xcore.xword3.xcell2.db)={vdd} v(xcore.xword3.xcell3.d)={vdd} v(xcore.xword3.xcell3.db)=0
-+ v(xcore.xword3.xcell4.d)=0 v(xcore.xword3.xcell4.db)={vdd} v(xcore.xword3.xcell5.d)={vdd} v(xcore.xword3.xcell5.db)=0 v(xcore.xword3.xcell6.d)=0 v(xcore.xword3.xcell6.db)={vdd} v(xcore.xword3.xcell7.d)=0 v(xcore.xword3.xcell7.db)={vdd}
-+ v(xcore.xword3.xcell8.d)={vdd} v(xcore.xword3.xcell8.db)=0 v(xcore.xword3.xcell9.d)=0 v(xcore.xword3.xcell9.db)={vdd} v(xcore.xword3.xcell10.d)=0 v(xcore.xword3.xcell10.db)={vdd} v(xcore.xword3.xcell11.d)={vdd} v(xcore.xword3.xcell11.db)=0
-+ v(xcore.xword3.xcell12.d)=0 v(xcore.xword3.xcell12.db)={vdd} v(xcore.xword3.xcell13.d)={vdd} v(xcore.xword3.xcell13.db)=0 v(xcore.xword3.xcell14.d)=0 v(xcore.xword3.xcell14.db)={vdd} v(xcore.xword3.xcell15.d)=0 v(xcore.xword3.xcell15.db)={vdd}
-.ic v(xcore.xword4.xcell0.d)=0 v(xcore.xword4.xcell0.db)={vdd} v(xcore.xword4.xcell1.d)={vdd} v(xcore.xword4.xcell1.db)=0 v(xcore.xword4.xcell2.d)=0 v(xcore.xword4.xcell2.db)={vdd} v(xcore.xword4.xcell3.d)=0 v(xcore.xword4.xcell3.db)={vdd}
-+ v(xcore.xword4.xcell4.d)={vdd} v(xcore.xword4.xcell4.db)=0 v(xcore.xword4.xcell5.d)={vdd} v(xcore.xword4.xcell5.db)=0 v(xcore.xword4.xcell6.d)=0 v(xcore.xword4.xcell6.db)={vdd} v(xcore.xword4.xcell7.d)={vdd} v(xcore.xword4.xcell7.db)=0
-+ v(xcore.xword4.xcell8.d)={vdd} v(xcore.xword4.xcell8.db)=0 v(xcore.xword4.xcell9.d)={vdd} v(xcore.xword4.xcell9.db)=0 v(xcore.xword4.xcell10.d)={vdd} v(xcore.xword4.xcell10.db)=0 v(xcore.xword4.xcell11.d)={vdd} v(xcore.xword4.xcell11.db)=0
-+ v(xcore.xword4.xcell12.d)=0 v(xcore.xword4.xcell12.db)={vdd} v(xcore.xword4.xcell13.d)={vdd} v(xcore.xword4.xcell13.db)=0 v(xcore.xword4.xcell14.d)={vdd} v(xcore.xword4.xcell14.db)=0 v(xcore.xword4.xcell15.d)=0 v(xcore.xword4.xcell15.db)={vdd}
-.ic v(xcore.xword5.xcell0.d)=0 v(xcore.xword5.xcell0.db)={vdd} v(xcore.xword5.xcell1.d)={vdd} v(xcore.xword5.xcell1.db)=0 v(xcore.xword5.xcell2.d)=0 v(xcore.xword5.xcell2.db)={vdd} v(xcore.xword5.xcell3.d)=0 v(xcore.xword5.xcell3.db)={vdd}
-+ v(xcore.xword5.xcell4.d)={vdd} v(xcore.xword5.xcell4.db)=0 v(xcore.xword5.xcell5.d)={vdd} v(xcore.xword5.xcell5.db)=0 v(xcore.xword5.xcell6.d)=0 v(xcore.xword5.xcell6.db)={vdd} v(xcore.xword5.xcell7.d)={vdd} v(xcore.xword5.xcell7.db)=0
-+ v(xcore.xword5.xcell8.d)={vdd} v(xcore.xword5.xcell8.db)=0 v(xcore.xword5.xcell9.d)={vdd} v(xcore.xword5.xcell9.db)=0 v(xcore.xword5.xcell10.d)=0 v(xcore.xword5.xcell10.db)={vdd} v(xcore.xword5.xcell11.d)={vdd} v(xcore.xword5.xcell11.db)=0
-+ v(xcore.xword5.xcell12.d)=0 v(xcore.xword5.xcell12.db)={vdd} v(xcore.xword5.xcell13.d)={vdd} v(xcore.xword5.xcell13.db)=0 v(xcore.xword5.xcell14.d)={vdd} v(xcore.xword5.xcell14.db)=0 v(xcore.xword5.xcell15.d)=0 v(xcore.xword5.xcell15.db)={vdd}
-.ic v(xcore.xword6.xcell0.d)={vdd} v(xcore.xword6.xcell0.db)=0 v(xcore.xword6.xcell1.d)={vdd} v(xcore.xword6.xcell1.db)=0 v(xcore.xword6.xcell2.d)={vdd} v(xcore.xword6.xcell2.db)=0 v(xcore.xword6.xcell3.d)=0 v(xcore.xword6.xcell3.db)={vdd}
-+ v(xcore.xword6.xcell4.d)={vdd} v(xcore.xword6.xcell4.db)=0 v(xcore.xword6.xcell5.d)={vdd} v(xcore.xword6.xcell5.db)=0 v(xcore.xword6.xcell6.d)={vdd} v(xcore.xword6.xcell6.db)=0 v(xcore.xword6.xcell7.d)=0 v(xcore.xword6.xcell7.db)={vdd}
-+ v(xcore.xword6.xcell8.d)={vdd} v(xcore.xword6.xcell8.db)=0 v(xcore.xword6.xcell9.d)={vdd} v(xcore.xword6.xcell9.db)=0 v(xcore.xword6.xcell10.d)={vdd} v(xcore.xword6.xcell10.db)=0 v(xcore.xword6.xcell11.d)=0 v(xcore.xword6.xcell11.db)={vdd}
-+ v(xcore.xword6.xcell12.d)=0 v(xcore.xword6.xcell12.db)={vdd} v(xcore.xword6.xcell13.d)={vdd} v(xcore.xword6.xcell13.db)=0 v(xcore.xword6.xcell14.d)=0 v(xcore.xword6.xcell14.db)={vdd} v(xcore.xword6.xcell15.d)=0 v(xcore.xword6.xcell15.db)={vdd}
-.ic v(xcore.xword7.xcell0.d)={vdd} v(xcore.xword7.xcell0.db)=0 v(xcore.xword7.xcell1.d)={vdd} v(xcore.xword7.xcell1.db)=0 v(xcore.xword7.xcell2.d)={vdd} v(xcore.xword7.xcell2.db)=0 v(xcore.xword7.xcell3.d)=0 v(xcore.xword7.xcell3.db)={vdd}
-+ v(xcore.xword7.xcell4.d)={vdd} v(xcore.xword7.xcell4.db)=0 v(xcore.xword7.xcell5.d)={vdd} v(xcore.xword7.xcell5.db)=0 v(xcore.xword7.xcell6.d)={vdd} v(xcore.xword7.xcell6.db)=0 v(xcore.xword7.xcell7.d)=0 v(xcore.xword7.xcell7.db)={vdd}
-+ v(xcore.xword7.xcell8.d)={vdd} v(xcore.xword7.xcell8.db)=0 v(xcore.xword7.xcell9.d)={vdd} v(xcore.xword7.xcell9.db)=0 v(xcore.xword7.xcell10.d)={vdd} v(xcore.xword7.xcell10.db)=0 v(xcore.xword7.xcell11.d)=0 v(xcore.xword7.xcell11.db)={vdd}
-+ v(xcore.xword7.xcell12.d)=0 v(xcore.xword7.xcell12.db)={vdd} v(xcore.xword7.xcell13.d)={vdd} v(xcore.xword7.xcell13.db)=0 v(xcore.xword7.xcell14.d)=0 v(xcore.xword7.xcell14.db)={vdd} v(xcore.xword7.xcell15.d)={vdd} v(xcore.xword7.xcell15.db)=0
-.ic v(xcore.xword8.xcell0.d)=0 v(xcore.xword8.xcell0.db)={vdd} v(xcore.xword8.xcell1.d)=0 v(xcore.xword8.xcell1.db)={vdd} v(xcore.xword8.xcell2.d)={vdd} v(xcore.xword8.xcell2.db)=0 v(xcore.xword8.xcell3.d)=0 v(xcore.xword8.xcell3.db)={vdd}
-+ v(xcore.xword8.xcell4.d)={vdd} v(xcore.xword8.xcell4.db)=0 v(xcore.xword8.xcell5.d)=0 v(xcore.xword8.xcell5.db)={vdd} v(xcore.xword8.xcell6.d)={vdd} v(xcore.xword8.xcell6.db)=0 v(xcore.xword8.xcell7.d)={vdd} v(xcore.xword8.xcell7.db)=0
-+ v(xcore.xword8.xcell8.d)=0 v(xcore.xword8.xcell8.db)={vdd} v(xcore.xword8.xcell9.d)={vdd} v(xcore.xword8.xcell9.db)=0 v(xcore.xword8.xcell10.d)={vdd} v(xcore.xword8.xcell10.db)=0 v(xcore.xword8.xcell11.d)=0 v(xcore.xword8.xcell11.db)={vdd}
-+ v(xcore.xword8.xcell12.d)={vdd} v(xcore.xword8.xcell12.db)=0 v(xcore.xword8.xcell13.d)=0 v(xcore.xword8.xcell13.db)={vdd} v(xcore.xword8.xcell14.d)=0 v(xcore.xword8.xcell14.db)={vdd} v(xcore.xword8.xcell15.d)=0 v(xcore.xword8.xcell15.db)={vdd}
-.ic v(xcore.xword9.xcell0.d)=0 v(xcore.xword9.xcell0.db)={vdd} v(xcore.xword9.xcell1.d)=0 v(xcore.xword9.xcell1.db)={vdd} v(xcore.xword9.xcell2.d)={vdd} v(xcore.xword9.xcell2.db)=0 v(xcore.xword9.xcell3.d)={vdd} v(xcore.xword9.xcell3.db)=0
-+ v(xcore.xword9.xcell4.d)={vdd} v(xcore.xword9.xcell4.db)=0 v(xcore.xword9.xcell5.d)=0 v(xcore.xword9.xcell5.db)={vdd} v(xcore.xword9.xcell6.d)={vdd} v(xcore.xword9.xcell6.db)=0 v(xcore.xword9.xcell7.d)={vdd} v(xcore.xword9.xcell7.db)=0
-+ v(xcore.xword9.xcell8.d)=0 v(xcore.xword9.xcell8.db)={vdd} v(xcore.xword9.xcell9.d)={vdd} v(xcore.xword9.xcell9.db)=0 v(xcore.xword9.xcell10.d)={vdd} v(xcore.xword9.xcell10.db)=0 v(xcore.xword9.xcell11.d)=0 v(xcore.xword9.xcell11.db)={vdd}
-+ v(xcore.xword9.xcell12.d)={vdd} v(xcore.xword9.xcell12.db)=0 v(xcore.xword9.xcell13.d)=0 v(xcore.xword9.xcell13.db)={vdd} v(xcore.xword9.xcell14.d)=0 v(xcore.xword9.xcell14.db)={vdd} v(xcore.xword9.xcell15.d)=0 v(xcore.xword9.xcell15.db)={vdd}
-.ic v(xcore.xword10.xcell0.d)=0 v(xcore.xword10.xcell0.db)={vdd} v(xcore.xword10.xcell1.d)=0 v(xcore.xword10.xcell1.db)={vdd} v(xcore.xword10.xcell2.d)=0 v(xcore.xword10.xcell2.db)={vdd} v(xcore.xword10.xcell3.d)=0 v(xcore.xword10.xcell3.db)={vdd}
-+ v(xcore.xword10.xcell4.d)={vdd} v(xcore.xword10.xcell4.db)=0 v(xcore.xword10.xcell5.d)=0 v(xcore.xword10.xcell5.db)={vdd} v(xcore.xword10.xcell6.d)=0 v(xcore.xword10.xcell6.db)={vdd} v(xcore.xword10.xcell7.d)={vdd} v(xcore.xword10.xcell7.db)=0
-+ v(xcore.xword10.xcell8.d)={vdd} v(xcore.xword10.xcell8.db)=0 v(xcore.xword10.xcell9.d)=0 v(xcore.xword10.xcell9.db)={vdd} v(xcore.xword10.xcell10.d)={vdd} v(xcore.xword10.xcell10.db)=0 v(xcore.xword10.xcell11.d)={vdd} v(xcore.xword10.xcell11.db)=0
-+ v(xcore.xword10.xcell12.d)={vdd} v(xcore.xword10.xcell12.db)=0 v(xcore.xword10.xcell13.d)=0 v(xcore.xword10.xcell13.db)={vdd} v(xcore.xword10.xcell14.d)={vdd} v(xcore.xword10.xcell14.db)=0 v(xcore.xword10.xcell15.d)={vdd} v(xcore.xword10.xcell15.db)=0
-.ic v(xcore.xword11.xcell0.d)=0 v(xcore.xword11.xcell0.db)={vdd} v(xcore.xword11.xcell1.d)=0 v(xcore.xword11.xcell1.db)={vdd} v(xcore.xword11.xcell2.d)=0 v(xcore.xword11.xcell2.db)={vdd} v(xcore.xword11.xcell3.d)=0 v(xcore.xword11.xcell3.db)={vdd}
-+ v(xcore.xword11.xcell4.d)={vdd} v(xcore.xword11.xcell4.db)=0 v(xcore.xword11.xcell5.d)=0 v(xcore.xword11.xcell5.db)={vdd} v(xcore.xword11.xcell6.d)={vdd} v(xcore.xword11.xcell6.db)=0 v(xcore.xword11.xcell7.d)={vdd} v(xcore.xword11.xcell7.db)=0
-+ v(xcore.xword11.xcell8.d)={vdd} v(xcore.xword11.xcell8.db)=0 v(xcore.xword11.xcell9.d)=0 v(xcore.xword11.xcell9.db)={vdd} v(xcore.xword11.xcell10.d)={vdd} v(xcore.xword11.xcell10.db)=0 v(xcore.xword11.xcell11.d)={vdd} v(xcore.xword11.xcell11.db)=0
-+ v(xcore.xword11.xcell12.d)={vdd} v(xcore.xword11.xcell12.db)=0 v(xcore.xword11.xcell13.d)=0 v(xcore.xword11.xcell13.db)={vdd} v(xcore.xword11.xcell14.d)={vdd} v(xcore.xword11.xcell14.db)=0 v(xcore.xword11.xcell15.d)={vdd} v(xcore.xword11.xcell15.db)=0
-.ic v(xcore.xword12.xcell0.d)={vdd} v(xcore.xword12.xcell0.db)=0 v(xcore.xword12.xcell1.d)=0 v(xcore.xword12.xcell1.db)={vdd} v(xcore.xword12.xcell2.d)=0 v(xcore.xword12.xcell2.db)={vdd} v(xcore.xword12.xcell3.d)={vdd} v(xcore.xword12.xcell3.db)=0
-+ v(xcore.xword12.xcell4.d)=0 v(xcore.xword12.xcell4.db)={vdd} v(xcore.xword12.xcell5.d)=0 v(xcore.xword12.xcell5.db)={vdd} v(xcore.xword12.xcell6.d)={vdd} v(xcore.xword12.xcell6.db)=0 v(xcore.xword12.xcell7.d)=0 v(xcore.xword12.xcell7.db)={vdd}
-+ v(xcore.xword12.xcell8.d)=0 v(xcore.xword12.xcell8.db)={vdd} v(xcore.xword12.xcell9.d)=0 v(xcore.xword12.xcell9.db)={vdd} v(xcore.xword12.xcell10.d)=0 v(xcore.xword12.xcell10.db)={vdd} v(xcore.xword12.xcell11.d)=0 v(xcore.xword12.xcell11.db)={vdd}
-+ v(xcore.xword12.xcell12.d)={vdd} v(xcore.xword12.xcell12.db)=0 v(xcore.xword12.xcell13.d)=0 v(xcore.xword12.xcell13.db)={vdd} v(xcore.xword12.xcell14.d)={vdd} v(xcore.xword12.xcell14.db)=0 v(xcore.xword12.xcell15.d)={vdd} v(xcore.xword12.xcell15.db)=0
-.ic v(xcore.xword13.xcell0.d)={vdd} v(xcore.xword13.xcell0.db)=0 v(xcore.xword13.xcell1.d)=0 v(xcore.xword13.xcell1.db)={vdd} v(xcore.xword13.xcell2.d)=0 v(xcore.xword13.xcell2.db)={vdd} v(xcore.xword13.xcell3.d)={vdd} v(xcore.xword13.xcell3.db)=0
-+ v(xcore.xword13.xcell4.d)=0 v(xcore.xword13.xcell4.db)={vdd} v(xcore.xword13.xcell5.d)=0 v(xcore.xword13.xcell5.db)={vdd} v(xcore.xword13.xcell6.d)={vdd} v(xcore.xword13.xcell6.db)=0 v(xcore.xword13.xcell7.d)=0 v(xcore.xword13.xcell7.db)={vdd}
-+ v(xcore.xword13.xcell8.d)=0 v(xcore.xword13.xcell8.db)={vdd} v(xcore.xword13.xcell9.d)={vdd} v(xcore.xword13.xcell9.db)=0 v(xcore.xword13.xcell10.d)=0 v(xcore.xword13.xcell10.db)={vdd} v(xcore.xword13.xcell11.d)=0 v(xcore.xword13.xcell11.db)={vdd}
-+ v(xcore.xword13.xcell12.d)={vdd} v(xcore.xword13.xcell12.db)=0 v(xcore.xword13.xcell13.d)=0 v(xcore.xword13.xcell13.db)={vdd} v(xcore.xword13.xcell14.d)={vdd} v(xcore.xword13.xcell14.db)=0 v(xcore.xword13.xcell15.d)={vdd} v(xcore.xword13.xcell15.db)=0
-.ic v(xcore.xword14.xcell0.d)={vdd} v(xcore.xword14.xcell0.db)=0 v(xcore.xword14.xcell1.d)=0 v(xcore.xword14.xcell1.db)={vdd} v(xcore.xword14.xcell2.d)={vdd} v(xcore.xword14.xcell2.db)=0 v(xcore.xword14.xcell3.d)={vdd} v(xcore.xword14.xcell3.db)=0
-+ v(xcore.xword14.xcell4.d)=0 v(xcore.xword14.xcell4.db)={vdd} v(xcore.xword14.xcell5.d)={vdd} v(xcore.xword14.xcell5.db)=0 v(xcore.xword14.xcell6.d)={vdd} v(xcore.xword14.xcell6.db)=0 v(xcore.xword14.xcell7.d)={vdd} v(xcore.xword14.xcell7.db)=0
-+ v(xcore.xword14.xcell8.d)={vdd} v(xcore.xword14.xcell8.db)=0 v(xcore.xword14.xcell9.d)={vdd} v(xcore.xword14.xcell9.db)=0 v(xcore.xword14.xcell10.d)={vdd} v(xcore.xword14.xcell10.db)=0 v(xcore.xword14.xcell11.d)={vdd} v(xcore.xword14.xcell11.db)=0
-+ v(xcore.xword14.xcell12.d)=0 v(xcore.xword14.xcell12.db)={vdd} v(xcore.xword14.xcell13.d)=0 v(xcore.xword14.xcell13.db)={vdd} v(xcore.xword14.xcell14.d)={vdd} v(xcore.xword14.xcell14.db)=0 v(xcore.xword14.xcell15.d)=0 v(xcore.xword14.xcell15.db)={vdd}
-.ic v(xcore.xword15.xcell0.d)={vdd} v(xcore.xword15.xcell0.db)=0 v(xcore.xword15.xcell1.d)=0 v(xcore.xword15.xcell1.db)={vdd} v(xcore.xword15.xcell2.d)={vdd} v(xcore.xword15.xcell2.db)=0 v(xcore.xword15.xcell3.d)={vdd} v(xcore.xword15.xcell3.db)=0
-+ v(xcore.xword15.xcell4.d)=0 v(xcore.xword15.xcell4.db)={vdd} v(xcore.xword15.xcell5.d)={vdd} v(xcore.xword15.xcell5.db)=0 v(xcore.xword15.xcell6.d)={vdd} v(xcore.xword15.xcell6.db)=0 v(xcore.xword15.xcell7.d)={vdd} v(xcore.xword15.xcell7.db)=0
-+ v(xcore.xword15.xcell8.d)={vdd} v(xcore.xword15.xcell8.db)=0 v(xcore.xword15.xcell9.d)={vdd} v(xcore.xword15.xcell9.db)=0 v(xcore.xword15.xcell10.d)={vdd} v(xcore.xword15.xcell10.db)=0 v(xcore.xword15.xcell11.d)={vdd} v(xcore.xword15.xcell11.db)=0
-+ v(xcore.xword15.xcell12.d)={vdd} v(xcore.xword15.xcell12.db)=0 v(xcore.xword15.xcell13.d)=0 v(xcore.xword15.xcell13.db)={vdd} v(xcore.xword15.xcell14.d)={vdd} v(xcore.xword15.xcell14.db)=0 v(xcore.xword15.xcell15.d)=0 v(xcore.xword15.xcell15.db)={vdd}
+* both keys miss all four SMLs of every word. The first three cycles settle the macro. The store
+* nodes carry the names of the extracted row (xcell0_d), which the sign-off keeps only one level down.
+.ic v(xcore.xword0.xcell0_d)=0 v(xcore.xword0.xcell0_db)={vdd} v(xcore.xword0.xcell1_d)={vdd} v(xcore.xword0.xcell1_db)=0 v(xcore.xword0.xcell2_d)={vdd} v(xcore.xword0.xcell2_db)=0 v(xcore.xword0.xcell3_d)=0 v(xcore.xword0.xcell3_db)={vdd}
++ v(xcore.xword0.xcell4_d)=0 v(xcore.xword0.xcell4_db)={vdd} v(xcore.xword0.xcell5_d)=0 v(xcore.xword0.xcell5_db)={vdd} v(xcore.xword0.xcell6_d)=0 v(xcore.xword0.xcell6_db)={vdd} v(xcore.xword0.xcell7_d)={vdd} v(xcore.xword0.xcell7_db)=0
++ v(xcore.xword0.xcell8_d)=0 v(xcore.xword0.xcell8_db)={vdd} v(xcore.xword0.xcell9_d)=0 v(xcore.xword0.xcell9_db)={vdd} v(xcore.xword0.xcell10_d)=0 v(xcore.xword0.xcell10_db)={vdd} v(xcore.xword0.xcell11_d)={vdd} v(xcore.xword0.xcell11_db)=0
++ v(xcore.xword0.xcell12_d)=0 v(xcore.xword0.xcell12_db)={vdd} v(xcore.xword0.xcell13_d)=0 v(xcore.xword0.xcell13_db)={vdd} v(xcore.xword0.xcell14_d)=0 v(xcore.xword0.xcell14_db)={vdd} v(xcore.xword0.xcell15_d)={vdd} v(xcore.xword0.xcell15_db)=0
+.ic v(xcore.xword1.xcell0_d)={vdd} v(xcore.xword1.xcell0_db)=0 v(xcore.xword1.xcell1_d)={vdd} v(xcore.xword1.xcell1_db)=0 v(xcore.xword1.xcell2_d)={vdd} v(xcore.xword1.xcell2_db)=0 v(xcore.xword1.xcell3_d)=0 v(xcore.xword1.xcell3_db)={vdd}
++ v(xcore.xword1.xcell4_d)=0 v(xcore.xword1.xcell4_db)={vdd} v(xcore.xword1.xcell5_d)=0 v(xcore.xword1.xcell5_db)={vdd} v(xcore.xword1.xcell6_d)=0 v(xcore.xword1.xcell6_db)={vdd} v(xcore.xword1.xcell7_d)={vdd} v(xcore.xword1.xcell7_db)=0
++ v(xcore.xword1.xcell8_d)=0 v(xcore.xword1.xcell8_db)={vdd} v(xcore.xword1.xcell9_d)=0 v(xcore.xword1.xcell9_db)={vdd} v(xcore.xword1.xcell10_d)=0 v(xcore.xword1.xcell10_db)={vdd} v(xcore.xword1.xcell11_d)={vdd} v(xcore.xword1.xcell11_db)=0
++ v(xcore.xword1.xcell12_d)=0 v(xcore.xword1.xcell12_db)={vdd} v(xcore.xword1.xcell13_d)=0 v(xcore.xword1.xcell13_db)={vdd} v(xcore.xword1.xcell14_d)=0 v(xcore.xword1.xcell14_db)={vdd} v(xcore.xword1.xcell15_d)={vdd} v(xcore.xword1.xcell15_db)=0
+.ic v(xcore.xword2.xcell0_d)={vdd} v(xcore.xword2.xcell0_db)=0 v(xcore.xword2.xcell1_d)=0 v(xcore.xword2.xcell1_db)={vdd} v(xcore.xword2.xcell2_d)=0 v(xcore.xword2.xcell2_db)={vdd} v(xcore.xword2.xcell3_d)={vdd} v(xcore.xword2.xcell3_db)=0
++ v(xcore.xword2.xcell4_d)=0 v(xcore.xword2.xcell4_db)={vdd} v(xcore.xword2.xcell5_d)=0 v(xcore.xword2.xcell5_db)={vdd} v(xcore.xword2.xcell6_d)=0 v(xcore.xword2.xcell6_db)={vdd} v(xcore.xword2.xcell7_d)=0 v(xcore.xword2.xcell7_db)={vdd}
++ v(xcore.xword2.xcell8_d)={vdd} v(xcore.xword2.xcell8_db)=0 v(xcore.xword2.xcell9_d)=0 v(xcore.xword2.xcell9_db)={vdd} v(xcore.xword2.xcell10_d)=0 v(xcore.xword2.xcell10_db)={vdd} v(xcore.xword2.xcell11_d)={vdd} v(xcore.xword2.xcell11_db)=0
++ v(xcore.xword2.xcell12_d)=0 v(xcore.xword2.xcell12_db)={vdd} v(xcore.xword2.xcell13_d)={vdd} v(xcore.xword2.xcell13_db)=0 v(xcore.xword2.xcell14_d)=0 v(xcore.xword2.xcell14_db)={vdd} v(xcore.xword2.xcell15_d)=0 v(xcore.xword2.xcell15_db)={vdd}
+.ic v(xcore.xword3.xcell0_d)={vdd} v(xcore.xword3.xcell0_db)=0 v(xcore.xword3.xcell1_d)=0 v(xcore.xword3.xcell1_db)={vdd} v(xcore.xword3.xcell2_d)=0 v(xcore.xword3.xcell2_db)={vdd} v(xcore.xword3.xcell3_d)={vdd} v(xcore.xword3.xcell3_db)=0
++ v(xcore.xword3.xcell4_d)=0 v(xcore.xword3.xcell4_db)={vdd} v(xcore.xword3.xcell5_d)={vdd} v(xcore.xword3.xcell5_db)=0 v(xcore.xword3.xcell6_d)=0 v(xcore.xword3.xcell6_db)={vdd} v(xcore.xword3.xcell7_d)=0 v(xcore.xword3.xcell7_db)={vdd}
++ v(xcore.xword3.xcell8_d)={vdd} v(xcore.xword3.xcell8_db)=0 v(xcore.xword3.xcell9_d)=0 v(xcore.xword3.xcell9_db)={vdd} v(xcore.xword3.xcell10_d)=0 v(xcore.xword3.xcell10_db)={vdd} v(xcore.xword3.xcell11_d)={vdd} v(xcore.xword3.xcell11_db)=0
++ v(xcore.xword3.xcell12_d)=0 v(xcore.xword3.xcell12_db)={vdd} v(xcore.xword3.xcell13_d)={vdd} v(xcore.xword3.xcell13_db)=0 v(xcore.xword3.xcell14_d)=0 v(xcore.xword3.xcell14_db)={vdd} v(xcore.xword3.xcell15_d)=0 v(xcore.xword3.xcell15_db)={vdd}
+.ic v(xcore.xword4.xcell0_d)=0 v(xcore.xword4.xcell0_db)={vdd} v(xcore.xword4.xcell1_d)={vdd} v(xcore.xword4.xcell1_db)=0 v(xcore.xword4.xcell2_d)=0 v(xcore.xword4.xcell2_db)={vdd} v(xcore.xword4.xcell3_d)=0 v(xcore.xword4.xcell3_db)={vdd}
++ v(xcore.xword4.xcell4_d)={vdd} v(xcore.xword4.xcell4_db)=0 v(xcore.xword4.xcell5_d)={vdd} v(xcore.xword4.xcell5_db)=0 v(xcore.xword4.xcell6_d)=0 v(xcore.xword4.xcell6_db)={vdd} v(xcore.xword4.xcell7_d)={vdd} v(xcore.xword4.xcell7_db)=0
++ v(xcore.xword4.xcell8_d)={vdd} v(xcore.xword4.xcell8_db)=0 v(xcore.xword4.xcell9_d)={vdd} v(xcore.xword4.xcell9_db)=0 v(xcore.xword4.xcell10_d)={vdd} v(xcore.xword4.xcell10_db)=0 v(xcore.xword4.xcell11_d)={vdd} v(xcore.xword4.xcell11_db)=0
++ v(xcore.xword4.xcell12_d)=0 v(xcore.xword4.xcell12_db)={vdd} v(xcore.xword4.xcell13_d)={vdd} v(xcore.xword4.xcell13_db)=0 v(xcore.xword4.xcell14_d)={vdd} v(xcore.xword4.xcell14_db)=0 v(xcore.xword4.xcell15_d)=0 v(xcore.xword4.xcell15_db)={vdd}
+.ic v(xcore.xword5.xcell0_d)=0 v(xcore.xword5.xcell0_db)={vdd} v(xcore.xword5.xcell1_d)={vdd} v(xcore.xword5.xcell1_db)=0 v(xcore.xword5.xcell2_d)=0 v(xcore.xword5.xcell2_db)={vdd} v(xcore.xword5.xcell3_d)=0 v(xcore.xword5.xcell3_db)={vdd}
++ v(xcore.xword5.xcell4_d)={vdd} v(xcore.xword5.xcell4_db)=0 v(xcore.xword5.xcell5_d)={vdd} v(xcore.xword5.xcell5_db)=0 v(xcore.xword5.xcell6_d)=0 v(xcore.xword5.xcell6_db)={vdd} v(xcore.xword5.xcell7_d)={vdd} v(xcore.xword5.xcell7_db)=0
++ v(xcore.xword5.xcell8_d)={vdd} v(xcore.xword5.xcell8_db)=0 v(xcore.xword5.xcell9_d)={vdd} v(xcore.xword5.xcell9_db)=0 v(xcore.xword5.xcell10_d)=0 v(xcore.xword5.xcell10_db)={vdd} v(xcore.xword5.xcell11_d)={vdd} v(xcore.xword5.xcell11_db)=0
++ v(xcore.xword5.xcell12_d)=0 v(xcore.xword5.xcell12_db)={vdd} v(xcore.xword5.xcell13_d)={vdd} v(xcore.xword5.xcell13_db)=0 v(xcore.xword5.xcell14_d)={vdd} v(xcore.xword5.xcell14_db)=0 v(xcore.xword5.xcell15_d)=0 v(xcore.xword5.xcell15_db)={vdd}
+.ic v(xcore.xword6.xcell0_d)={vdd} v(xcore.xword6.xcell0_db)=0 v(xcore.xword6.xcell1_d)={vdd} v(xcore.xword6.xcell1_db)=0 v(xcore.xword6.xcell2_d)={vdd} v(xcore.xword6.xcell2_db)=0 v(xcore.xword6.xcell3_d)=0 v(xcore.xword6.xcell3_db)={vdd}
++ v(xcore.xword6.xcell4_d)={vdd} v(xcore.xword6.xcell4_db)=0 v(xcore.xword6.xcell5_d)={vdd} v(xcore.xword6.xcell5_db)=0 v(xcore.xword6.xcell6_d)={vdd} v(xcore.xword6.xcell6_db)=0 v(xcore.xword6.xcell7_d)=0 v(xcore.xword6.xcell7_db)={vdd}
++ v(xcore.xword6.xcell8_d)={vdd} v(xcore.xword6.xcell8_db)=0 v(xcore.xword6.xcell9_d)={vdd} v(xcore.xword6.xcell9_db)=0 v(xcore.xword6.xcell10_d)={vdd} v(xcore.xword6.xcell10_db)=0 v(xcore.xword6.xcell11_d)=0 v(xcore.xword6.xcell11_db)={vdd}
++ v(xcore.xword6.xcell12_d)=0 v(xcore.xword6.xcell12_db)={vdd} v(xcore.xword6.xcell13_d)={vdd} v(xcore.xword6.xcell13_db)=0 v(xcore.xword6.xcell14_d)=0 v(xcore.xword6.xcell14_db)={vdd} v(xcore.xword6.xcell15_d)=0 v(xcore.xword6.xcell15_db)={vdd}
+.ic v(xcore.xword7.xcell0_d)={vdd} v(xcore.xword7.xcell0_db)=0 v(xcore.xword7.xcell1_d)={vdd} v(xcore.xword7.xcell1_db)=0 v(xcore.xword7.xcell2_d)={vdd} v(xcore.xword7.xcell2_db)=0 v(xcore.xword7.xcell3_d)=0 v(xcore.xword7.xcell3_db)={vdd}
++ v(xcore.xword7.xcell4_d)={vdd} v(xcore.xword7.xcell4_db)=0 v(xcore.xword7.xcell5_d)={vdd} v(xcore.xword7.xcell5_db)=0 v(xcore.xword7.xcell6_d)={vdd} v(xcore.xword7.xcell6_db)=0 v(xcore.xword7.xcell7_d)=0 v(xcore.xword7.xcell7_db)={vdd}
++ v(xcore.xword7.xcell8_d)={vdd} v(xcore.xword7.xcell8_db)=0 v(xcore.xword7.xcell9_d)={vdd} v(xcore.xword7.xcell9_db)=0 v(xcore.xword7.xcell10_d)={vdd} v(xcore.xword7.xcell10_db)=0 v(xcore.xword7.xcell11_d)=0 v(xcore.xword7.xcell11_db)={vdd}
++ v(xcore.xword7.xcell12_d)=0 v(xcore.xword7.xcell12_db)={vdd} v(xcore.xword7.xcell13_d)={vdd} v(xcore.xword7.xcell13_db)=0 v(xcore.xword7.xcell14_d)=0 v(xcore.xword7.xcell14_db)={vdd} v(xcore.xword7.xcell15_d)={vdd} v(xcore.xword7.xcell15_db)=0
+.ic v(xcore.xword8.xcell0_d)=0 v(xcore.xword8.xcell0_db)={vdd} v(xcore.xword8.xcell1_d)=0 v(xcore.xword8.xcell1_db)={vdd} v(xcore.xword8.xcell2_d)={vdd} v(xcore.xword8.xcell2_db)=0 v(xcore.xword8.xcell3_d)=0 v(xcore.xword8.xcell3_db)={vdd}
++ v(xcore.xword8.xcell4_d)={vdd} v(xcore.xword8.xcell4_db)=0 v(xcore.xword8.xcell5_d)=0 v(xcore.xword8.xcell5_db)={vdd} v(xcore.xword8.xcell6_d)={vdd} v(xcore.xword8.xcell6_db)=0 v(xcore.xword8.xcell7_d)={vdd} v(xcore.xword8.xcell7_db)=0
++ v(xcore.xword8.xcell8_d)=0 v(xcore.xword8.xcell8_db)={vdd} v(xcore.xword8.xcell9_d)={vdd} v(xcore.xword8.xcell9_db)=0 v(xcore.xword8.xcell10_d)={vdd} v(xcore.xword8.xcell10_db)=0 v(xcore.xword8.xcell11_d)=0 v(xcore.xword8.xcell11_db)={vdd}
++ v(xcore.xword8.xcell12_d)={vdd} v(xcore.xword8.xcell12_db)=0 v(xcore.xword8.xcell13_d)=0 v(xcore.xword8.xcell13_db)={vdd} v(xcore.xword8.xcell14_d)=0 v(xcore.xword8.xcell14_db)={vdd} v(xcore.xword8.xcell15_d)=0 v(xcore.xword8.xcell15_db)={vdd}
+.ic v(xcore.xword9.xcell0_d)=0 v(xcore.xword9.xcell0_db)={vdd} v(xcore.xword9.xcell1_d)=0 v(xcore.xword9.xcell1_db)={vdd} v(xcore.xword9.xcell2_d)={vdd} v(xcore.xword9.xcell2_db)=0 v(xcore.xword9.xcell3_d)={vdd} v(xcore.xword9.xcell3_db)=0
++ v(xcore.xword9.xcell4_d)={vdd} v(xcore.xword9.xcell4_db)=0 v(xcore.xword9.xcell5_d)=0 v(xcore.xword9.xcell5_db)={vdd} v(xcore.xword9.xcell6_d)={vdd} v(xcore.xword9.xcell6_db)=0 v(xcore.xword9.xcell7_d)={vdd} v(xcore.xword9.xcell7_db)=0
++ v(xcore.xword9.xcell8_d)=0 v(xcore.xword9.xcell8_db)={vdd} v(xcore.xword9.xcell9_d)={vdd} v(xcore.xword9.xcell9_db)=0 v(xcore.xword9.xcell10_d)={vdd} v(xcore.xword9.xcell10_db)=0 v(xcore.xword9.xcell11_d)=0 v(xcore.xword9.xcell11_db)={vdd}
++ v(xcore.xword9.xcell12_d)={vdd} v(xcore.xword9.xcell12_db)=0 v(xcore.xword9.xcell13_d)=0 v(xcore.xword9.xcell13_db)={vdd} v(xcore.xword9.xcell14_d)=0 v(xcore.xword9.xcell14_db)={vdd} v(xcore.xword9.xcell15_d)=0 v(xcore.xword9.xcell15_db)={vdd}
+.ic v(xcore.xword10.xcell0_d)=0 v(xcore.xword10.xcell0_db)={vdd} v(xcore.xword10.xcell1_d)=0 v(xcore.xword10.xcell1_db)={vdd} v(xcore.xword10.xcell2_d)=0 v(xcore.xword10.xcell2_db)={vdd} v(xcore.xword10.xcell3_d)=0 v(xcore.xword10.xcell3_db)={vdd}
++ v(xcore.xword10.xcell4_d)={vdd} v(xcore.xword10.xcell4_db)=0 v(xcore.xword10.xcell5_d)=0 v(xcore.xword10.xcell5_db)={vdd} v(xcore.xword10.xcell6_d)=0 v(xcore.xword10.xcell6_db)={vdd} v(xcore.xword10.xcell7_d)={vdd} v(xcore.xword10.xcell7_db)=0
++ v(xcore.xword10.xcell8_d)={vdd} v(xcore.xword10.xcell8_db)=0 v(xcore.xword10.xcell9_d)=0 v(xcore.xword10.xcell9_db)={vdd} v(xcore.xword10.xcell10_d)={vdd} v(xcore.xword10.xcell10_db)=0 v(xcore.xword10.xcell11_d)={vdd} v(xcore.xword10.xcell11_db)=0
++ v(xcore.xword10.xcell12_d)={vdd} v(xcore.xword10.xcell12_db)=0 v(xcore.xword10.xcell13_d)=0 v(xcore.xword10.xcell13_db)={vdd} v(xcore.xword10.xcell14_d)={vdd} v(xcore.xword10.xcell14_db)=0 v(xcore.xword10.xcell15_d)={vdd} v(xcore.xword10.xcell15_db)=0
+.ic v(xcore.xword11.xcell0_d)=0 v(xcore.xword11.xcell0_db)={vdd} v(xcore.xword11.xcell1_d)=0 v(xcore.xword11.xcell1_db)={vdd} v(xcore.xword11.xcell2_d)=0 v(xcore.xword11.xcell2_db)={vdd} v(xcore.xword11.xcell3_d)=0 v(xcore.xword11.xcell3_db)={vdd}
++ v(xcore.xword11.xcell4_d)={vdd} v(xcore.xword11.xcell4_db)=0 v(xcore.xword11.xcell5_d)=0 v(xcore.xword11.xcell5_db)={vdd} v(xcore.xword11.xcell6_d)={vdd} v(xcore.xword11.xcell6_db)=0 v(xcore.xword11.xcell7_d)={vdd} v(xcore.xword11.xcell7_db)=0
++ v(xcore.xword11.xcell8_d)={vdd} v(xcore.xword11.xcell8_db)=0 v(xcore.xword11.xcell9_d)=0 v(xcore.xword11.xcell9_db)={vdd} v(xcore.xword11.xcell10_d)={vdd} v(xcore.xword11.xcell10_db)=0 v(xcore.xword11.xcell11_d)={vdd} v(xcore.xword11.xcell11_db)=0
++ v(xcore.xword11.xcell12_d)={vdd} v(xcore.xword11.xcell12_db)=0 v(xcore.xword11.xcell13_d)=0 v(xcore.xword11.xcell13_db)={vdd} v(xcore.xword11.xcell14_d)={vdd} v(xcore.xword11.xcell14_db)=0 v(xcore.xword11.xcell15_d)={vdd} v(xcore.xword11.xcell15_db)=0
+.ic v(xcore.xword12.xcell0_d)={vdd} v(xcore.xword12.xcell0_db)=0 v(xcore.xword12.xcell1_d)=0 v(xcore.xword12.xcell1_db)={vdd} v(xcore.xword12.xcell2_d)=0 v(xcore.xword12.xcell2_db)={vdd} v(xcore.xword12.xcell3_d)={vdd} v(xcore.xword12.xcell3_db)=0
++ v(xcore.xword12.xcell4_d)=0 v(xcore.xword12.xcell4_db)={vdd} v(xcore.xword12.xcell5_d)=0 v(xcore.xword12.xcell5_db)={vdd} v(xcore.xword12.xcell6_d)={vdd} v(xcore.xword12.xcell6_db)=0 v(xcore.xword12.xcell7_d)=0 v(xcore.xword12.xcell7_db)={vdd}
++ v(xcore.xword12.xcell8_d)=0 v(xcore.xword12.xcell8_db)={vdd} v(xcore.xword12.xcell9_d)=0 v(xcore.xword12.xcell9_db)={vdd} v(xcore.xword12.xcell10_d)=0 v(xcore.xword12.xcell10_db)={vdd} v(xcore.xword12.xcell11_d)=0 v(xcore.xword12.xcell11_db)={vdd}
++ v(xcore.xword12.xcell12_d)={vdd} v(xcore.xword12.xcell12_db)=0 v(xcore.xword12.xcell13_d)=0 v(xcore.xword12.xcell13_db)={vdd} v(xcore.xword12.xcell14_d)={vdd} v(xcore.xword12.xcell14_db)=0 v(xcore.xword12.xcell15_d)={vdd} v(xcore.xword12.xcell15_db)=0
+.ic v(xcore.xword13.xcell0_d)={vdd} v(xcore.xword13.xcell0_db)=0 v(xcore.xword13.xcell1_d)=0 v(xcore.xword13.xcell1_db)={vdd} v(xcore.xword13.xcell2_d)=0 v(xcore.xword13.xcell2_db)={vdd} v(xcore.xword13.xcell3_d)={vdd} v(xcore.xword13.xcell3_db)=0
++ v(xcore.xword13.xcell4_d)=0 v(xcore.xword13.xcell4_db)={vdd} v(xcore.xword13.xcell5_d)=0 v(xcore.xword13.xcell5_db)={vdd} v(xcore.xword13.xcell6_d)={vdd} v(xcore.xword13.xcell6_db)=0 v(xcore.xword13.xcell7_d)=0 v(xcore.xword13.xcell7_db)={vdd}
++ v(xcore.xword13.xcell8_d)=0 v(xcore.xword13.xcell8_db)={vdd} v(xcore.xword13.xcell9_d)={vdd} v(xcore.xword13.xcell9_db)=0 v(xcore.xword13.xcell10_d)=0 v(xcore.xword13.xcell10_db)={vdd} v(xcore.xword13.xcell11_d)=0 v(xcore.xword13.xcell11_db)={vdd}
++ v(xcore.xword13.xcell12_d)={vdd} v(xcore.xword13.xcell12_db)=0 v(xcore.xword13.xcell13_d)=0 v(xcore.xword13.xcell13_db)={vdd} v(xcore.xword13.xcell14_d)={vdd} v(xcore.xword13.xcell14_db)=0 v(xcore.xword13.xcell15_d)={vdd} v(xcore.xword13.xcell15_db)=0
+.ic v(xcore.xword14.xcell0_d)={vdd} v(xcore.xword14.xcell0_db)=0 v(xcore.xword14.xcell1_d)=0 v(xcore.xword14.xcell1_db)={vdd} v(xcore.xword14.xcell2_d)={vdd} v(xcore.xword14.xcell2_db)=0 v(xcore.xword14.xcell3_d)={vdd} v(xcore.xword14.xcell3_db)=0
++ v(xcore.xword14.xcell4_d)=0 v(xcore.xword14.xcell4_db)={vdd} v(xcore.xword14.xcell5_d)={vdd} v(xcore.xword14.xcell5_db)=0 v(xcore.xword14.xcell6_d)={vdd} v(xcore.xword14.xcell6_db)=0 v(xcore.xword14.xcell7_d)={vdd} v(xcore.xword14.xcell7_db)=0
++ v(xcore.xword14.xcell8_d)={vdd} v(xcore.xword14.xcell8_db)=0 v(xcore.xword14.xcell9_d)={vdd} v(xcore.xword14.xcell9_db)=0 v(xcore.xword14.xcell10_d)={vdd} v(xcore.xword14.xcell10_db)=0 v(xcore.xword14.xcell11_d)={vdd} v(xcore.xword14.xcell11_db)=0
++ v(xcore.xword14.xcell12_d)=0 v(xcore.xword14.xcell12_db)={vdd} v(xcore.xword14.xcell13_d)=0 v(xcore.xword14.xcell13_db)={vdd} v(xcore.xword14.xcell14_d)={vdd} v(xcore.xword14.xcell14_db)=0 v(xcore.xword14.xcell15_d)=0 v(xcore.xword14.xcell15_db)={vdd}
+.ic v(xcore.xword15.xcell0_d)={vdd} v(xcore.xword15.xcell0_db)=0 v(xcore.xword15.xcell1_d)=0 v(xcore.xword15.xcell1_db)={vdd} v(xcore.xword15.xcell2_d)={vdd} v(xcore.xword15.xcell2_db)=0 v(xcore.xword15.xcell3_d)={vdd} v(xcore.xword15.xcell3_db)=0
++ v(xcore.xword15.xcell4_d)=0 v(xcore.xword15.xcell4_db)={vdd} v(xcore.xword15.xcell5_d)={vdd} v(xcore.xword15.xcell5_db)=0 v(xcore.xword15.xcell6_d)={vdd} v(xcore.xword15.xcell6_db)=0 v(xcore.xword15.xcell7_d)={vdd} v(xcore.xword15.xcell7_db)=0
++ v(xcore.xword15.xcell8_d)={vdd} v(xcore.xword15.xcell8_db)=0 v(xcore.xword15.xcell9_d)={vdd} v(xcore.xword15.xcell9_db)=0 v(xcore.xword15.xcell10_d)={vdd} v(xcore.xword15.xcell10_db)=0 v(xcore.xword15.xcell11_d)={vdd} v(xcore.xword15.xcell11_db)=0
++ v(xcore.xword15.xcell12_d)={vdd} v(xcore.xword15.xcell12_db)=0 v(xcore.xword15.xcell13_d)=0 v(xcore.xword15.xcell13_db)={vdd} v(xcore.xword15.xcell14_d)={vdd} v(xcore.xword15.xcell14_db)=0 v(xcore.xword15.xcell15_d)=0 v(xcore.xword15.xcell15_db)={vdd}
 
 * macro supplies, one a block group
 varray vdd_array 0 {vdd}
