@@ -14,8 +14,9 @@ SETUP = 0.5e-9
 HOLD = 0.3e-9
 EDGE = 100e-12
 RESET_RELEASE = 7.5e-9
-# the bus turns to the complement of the next value this far into a cycle, while the latches are closed
-TURN = 8e-9
+# The bus turns to the complement of the next value at the end of a cycle, while the latches are
+# closed, so its edges fall on the clock's own rising edge and cost the solver no time points of their own.
+TURN = 10e-9
 
 BENCHES = Path(__file__).resolve().parent
 STIMULUS = BENCHES / "array_stimulus.spice"
