@@ -202,3 +202,63 @@ ss_cold under gear, both times on a quiet node of the bench's RST_N buffer,
 and that was not resolved. The kit's non-quasi-static variant of the device
 (rfmode=1) read 0.364 VDD at ss_cold, but its parameters are set for RF
 transistors, so it is not used.
+
+Solver stop blamed on the bench's RST_N buffer
+----------------------------------------------
+
+The array testbench with the segmented keeper limiter stopped at tt under
+trap with 'timestep too small' at 366.674 ns, naming the inner node of the
+bench's RST_N buffer (hand run of that netlist, default solver). The step was
+cut from about 100 ps to 2.5e-22 s over 1,313 iterations at that one time
+point, so the failure did not go away with the step. ngspice's convergence
+test stops at the lowest-numbered node outside its tolerance, and a node at
+ground has only the 1 uV absolute tolerance. The bench's own nodes are
+numbered first, so its quiet nodes near ground are reported for any failure.
+With the core instantiated ahead of the stimulus, the same netlist stopped at
+exactly 366.674 ns again and named the timing block's CK1, also at ground.
+The named node is therefore not the cause, and the failure lies elsewhere in
+that netlist. The cause was not found. In every array run, old and new
+netlists alike, trap leaves each saved node alternating about its value from
+one time point to the next in the quiet parts of the cycle (CLK by about
+0.5 mV and the io supply current by about 0.15 mA at tt). A 20 fF load on
+every bench-driven pin did not damp it in a 60 ns cut. The MISS-gated keeper
+has no limiter, and its netlist ran all five array corners through on trap
+with the default solver.
+
+Keeper charge above the plan
+----------------------------
+
+The keeper's gate is MISS, so it holds a matching word and turns off once
+MISS rises in a miss. The plan sized it for about 0.5 uA, so that it would
+give the MML under 5% of the all-miss refill charge before MISS rises. The
+charge that reaches the MML in that window is 1.6 to 1.9 fC, 8 to 13% of the
+refill charge (``make keeper``, every corner). It is set by the stack's
+inverted channel, which discharges into the MML as the MML falls, and not by
+the stack's current. Stacks of one to sixteen 0.15 um wide devices, 0.5 to
+2 um long each, gave 8 to 15% (word testbench with a probe in the keeper
+path, ss_cold and ff_hot). Two 2 um devices gave the least but one and halve
+the gate load on MISS against four, which costs about 5 uW at tt in the
+array testbench because MISS toggles in every miss.
+
+Refill swing without the limiter
+--------------------------------
+
+With the limiter gone the refill swing rose from 0.445 to 0.533 VDD at
+ss_cold and from 0.486 to 0.611 VDD at ff_hot (word testbench). The lowest
+MML in the window now comes after EVAL falls, when the falling search lines
+pull the X nodes and, through the share transistors, the MML and SMLs down.
+The old keeper's channel charge and its current through the window had
+covered part of that droop. The 0.65 VDD limit holds at every corner, but
+ff_hot has 0.04 VDD left for the drawn row.
+
+PRE to EVAL interlock at 0.68 ns
+--------------------------------
+
+PRE falling to EVAL rising took 0.68 ns at ss_cold. PREB reached 0.95 VDD
+0.35 ns after PRE crossed VDD/2, because it came a nand2 and a buf_2 after
+PRESET, and the buf_1 after the PRE check added about 0.1 ns. PREB now rises
+as CK falls (o21ai and buf_4), a delay cell ahead of PRE, and still falls
+only once PRE is high. PRE is on a buf_16, whose short fall tail keeps the
+ff_hot gap to EVAL at 0.118 ns, and EVAL goes through a nand2b_2, a nor2_2
+and a buf_8 with no delay buffer. PRE to EVAL is now 0.377 ns at ss_cold. A
+buf_8 on PRE gave 0.389 ns but only 0.102 ns of gap at ff_hot.
