@@ -224,41 +224,3 @@ one time point to the next in the quiet parts of the cycle (CLK by about
 every bench-driven pin did not damp it in a 60 ns cut. The MISS-gated keeper
 has no limiter, and its netlist ran all five array corners through on trap
 with the default solver.
-
-Keeper charge above the plan
-----------------------------
-
-The keeper's gate is MISS, so it holds a matching word and turns off once
-MISS rises in a miss. The plan sized it for about 0.5 uA, so that it would
-give the MML under 5% of the all-miss refill charge before MISS rises. The
-charge that reaches the MML in that window is 1.6 to 1.9 fC, 8 to 13% of the
-refill charge (``make keeper``, every corner). It is set by the stack's
-inverted channel, which discharges into the MML as the MML falls, and not by
-the stack's current. Stacks of one to sixteen 0.15 um wide devices, 0.5 to
-2 um long each, gave 8 to 15% (word testbench with a probe in the keeper
-path, ss_cold and ff_hot). Two 2 um devices gave the least but one and halve
-the gate load on MISS against four, which costs about 5 uW at tt in the
-array testbench because MISS toggles in every miss.
-
-Refill swing without the limiter
---------------------------------
-
-With the limiter gone the refill swing rose from 0.445 to 0.533 VDD at
-ss_cold and from 0.486 to 0.611 VDD at ff_hot (word testbench). The lowest
-MML in the window now comes after EVAL falls, when the falling search lines
-pull the X nodes and, through the share transistors, the MML and SMLs down.
-The old keeper's channel charge and its current through the window had
-covered part of that droop. The 0.65 VDD limit holds at every corner, but
-ff_hot has 0.04 VDD left for the drawn row.
-
-PRE to EVAL interlock at 0.68 ns
---------------------------------
-
-PRE falling to EVAL rising took 0.68 ns at ss_cold. PREB reached 0.95 VDD
-0.35 ns after PRE crossed VDD/2, because it came a nand2 and a buf_2 after
-PRESET, and the buf_1 after the PRE check added about 0.1 ns. PREB now rises
-as CK falls (o21ai and buf_4), a delay cell ahead of PRE, and still falls
-only once PRE is high. PRE is on a buf_16, whose short fall tail keeps the
-ff_hot gap to EVAL at 0.118 ns, and EVAL goes through a nand2b_2, a nor2_2
-and a buf_8 with no delay buffer. PRE to EVAL is now 0.377 ns at ss_cold. A
-buf_8 on PRE gave 0.389 ns but only 0.102 ns of gap at ff_hot.
