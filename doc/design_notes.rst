@@ -202,3 +202,25 @@ ss_cold under gear, both times on a quiet node of the bench's RST_N buffer,
 and that was not resolved. The kit's non-quasi-static variant of the device
 (rfmode=1) read 0.364 VDD at ss_cold, but its parameters are set for RF
 transistors, so it is not used.
+
+Solver stop blamed on the bench's RST_N buffer
+----------------------------------------------
+
+The array testbench with the segmented keeper limiter stopped at tt under
+trap with 'timestep too small' at 366.674 ns, naming the inner node of the
+bench's RST_N buffer (hand run of that netlist, default solver). The step was
+cut from about 100 ps to 2.5e-22 s over 1,313 iterations at that one time
+point, so the failure did not go away with the step. ngspice's convergence
+test stops at the lowest-numbered node outside its tolerance, and a node at
+ground has only the 1 uV absolute tolerance. The bench's own nodes are
+numbered first, so its quiet nodes near ground are reported for any failure.
+With the core instantiated ahead of the stimulus, the same netlist stopped at
+exactly 366.674 ns again and named the timing block's CK1, also at ground.
+The named node is therefore not the cause, and the failure lies elsewhere in
+that netlist. The cause was not found. In every array run, old and new
+netlists alike, trap leaves each saved node alternating about its value from
+one time point to the next in the quiet parts of the cycle (CLK by about
+0.5 mV and the io supply current by about 0.15 mA at tt). A 20 fF load on
+every bench-driven pin did not damp it in a 60 ns cut. The MISS-gated keeper
+has no limiter, and its netlist ran all five array corners through on trap
+with the default solver.
