@@ -62,20 +62,20 @@ deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # main job: the whole macro at one corner
-typical: deps netlist
+typical: deps netlist layout word_schematic
 	signoff sim $(CONFIG) array --corner $(CORNER) --samples 0
 
-word: netlist
+word: netlist layout word_schematic
 	signoff sim $(CONFIG) word --corner $(CORNER) --samples 0
 
 array: typical
 
 # keeper charge in the all-miss searches, every corner; kept out of CI because the probe finds the
-# keeper by its connections in the schematic netlist, which an extracted row does not keep
+# keeper by its connections in the schematic netlist, so the row runs as its schematic here
 KEEPER_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-keeper: deps netlist
+keeper: deps netlist layout word_schematic
 	@for corner in $(KEEPER_CORNERS); do \
-	  signoff sim $(CONFIG) word --corner $$corner --samples 0 > /dev/null || exit 1; \
+	  signoff sim $(CONFIG) word --corner $$corner --samples 0 --schematic > /dev/null || exit 1; \
 	  echo "keeper at $$corner:"; \
 	  python3 -m measure.keeper build/signoff/peatag.sim.word/spec/word/$$corner || exit 1; \
 	done
@@ -83,6 +83,20 @@ keeper: deps netlist
 # short power bench of the whole macro at tt, outside the sign-off
 power: deps netlist layout word_schematic
 	signoff sim $(EXTRA) power --corner tt --samples 0
+
+# the crossings that the sign-off corners leave out, outside CI: the word, row and short power
+# benches at all five, the array bench at the first two; the logs go to build/crossings
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
+crossings: deps netlist layout word_schematic
+	@mkdir -p build/crossings
+	signoff sim $(EXTRA) word --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/word \
+	  | tee build/crossings/word.log
+	signoff sim extra/peatag_word.toml row --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/row \
+	  | tee build/crossings/row.log
+	signoff sim $(EXTRA) power --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/power \
+	  | tee build/crossings/power.log
+	signoff sim $(EXTRA) array --corner ss_hot,ff_hot_low --samples 0 -j 2 --out build/crossings/array \
+	  | tee build/crossings/array.log
 
 # the README plots, from the tt runs of the two testbenches
 plots: typical word
@@ -93,12 +107,14 @@ plots: typical word
 unit: deps
 	python3 -m pytest -q tests
 
-# every configuration whole, with its wall time, then the open list
+# every configuration whole, with its wall time and the processor time of all its runs, then the
+# open list
 signoff: netlist layout word_schematic
+	@mkdir -p build
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=$$?; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  /usr/bin/time -f "%e %U %S" -o build/time.txt signoff run $$config || status=$$?; \
+	  tail -n 1 build/time.txt | awk -v config=$$config \
+	    '{printf "wall time of %s: %d s, %.1f core-minutes\n", config, $$1, ($$2 + $$3) / 60}'; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -224,3 +224,146 @@ one time point to the next in the quiet parts of the cycle (CLK by about
 every bench-driven pin did not damp it in a 60 ns cut. The MISS-gated keeper
 has no limiter, and its netlist ran all five array corners through on trap
 with the default solver.
+
+Keeper charge above the plan
+----------------------------
+
+The MISS-gated keeper must stay under 5% of the all-miss refill charge. The
+charge that reaches the MML from PRE falling to MISS rising is set by the
+stack's inverted channel discharging as the MML falls, not by its current.
+Stacks of one to sixteen 0.15 um wide devices, 0.5 to 2 um long, all gave 8 to
+15% (``make keeper`` at ss_cold and ff_hot, schematic). Two 0.15/2 um devices
+gave the least with half the MISS load of four, so they are used, and the
+row ``keeper_charge`` stays open with the figure of every corner.
+
+Refill swing without the limiter
+--------------------------------
+
+With the limiter gone, the word testbench read the refill swing at 0.533 VDD
+at ss_cold and 0.611 VDD at ff_hot on the schematic, against 0.445 to
+0.487 VDD before. The lowest MML now comes after EVAL falls, which the old
+limiter's channel charge had covered. On the drawn row the swing is
+0.475 to 0.540 VDD, because the row's own MML wiring (about 40 fF, half of it
+to the word line, which is quiet in a search) holds the balance higher.
+
+PRE-to-EVAL interlock at 0.68 ns
+--------------------------------
+
+PREB reached 0.95 VDD 0.35 ns after PRE started to fall (a nand2 and a buf_2
+after PRESET), and the buf_1 ahead of the EVAL gate added about 0.1 ns. PREB
+now rises as CK falls (o21ai_1 of SEARCH inverted, CK and PRE) and still falls
+only once PRE is high, the buf_1 is gone and the EVAL gates are the _2 sizes
+into a buf_8. PRE is a buf_16, because with a buf_8 the ff_hot gap fell to
+0.102 ns. The interlock takes 0.38 ns at ss_cold and leaves 0.108 ns at
+ff_hot on the drawn row (word testbench).
+
+Gated capture pulse short of full swing
+---------------------------------------
+
+The active-high capture pulse first came from a nor2b_1, which starts the
+pulse through its own inverter and a stacked pull-up. It began about 100 ps
+after its complement, and CAPTUREM reached only 0.923 VDD at ss_cold behind an
+inv_2 (array testbench, ss_cold). The pulse now starts from a nand2b with CK1
+direct and an inverter, and the gated pair is a nand2_2 into an inv_2 with an
+inv_1 for the complement. CAPTUREM reaches 1.015 VDD and is 415 ps wide at
+ss_cold.
+
+Array run stopped with a stronger LATCH driver
+----------------------------------------------
+
+With LATCH on a nand2_2 and an inv_4, to close the input latches earlier, the
+array testbench stopped with 'timestep too small' at 347.5 ns at ss_cold,
+naming the bench's CLK node, while tt and ff_hot ran through. Back on a
+nand2_1 and an inv_2 all three corners ran through. The latches then close
+0.19 ns after CLK falls at ss_cold, inside the 0.3 ns hold limit.
+
+Old layout read back into a rebuild
+-----------------------------------
+
+Magic's ``load`` reads an existing .mag from the run folder, so a rebuild
+painted over the previous layout, and the planted layout fault (a via left
+out) was not caught on the first whole run of the row's configuration. Every
+cell is now created in memory and build/layout is cleared before Magic runs.
+
+MIM 1.5 um wide without top-plate vias
+--------------------------------------
+
+The kit's Magic generator draws top-plate vias only in a field 0.2 um inside
+each MIM edge, which needs 1.14 um. At 1.5 um it drew none, so DRC failed
+MIM.h and LVS found the top plate open. The MIM is 1.55 x 3.9 um in the
+layout and the schematic.
+
+Match lines on neighbouring tracks
+----------------------------------
+
+The first extraction gave each SML 13.7 fF of wiring (5.5 fF each to MML and
+FML) against 2.72 fF estimated, because the three match lines ran on
+neighbouring Metal3 tracks. SML now has an empty track on each side and FML
+runs on Metal4, which gives 6.3 fF. A jog of X beside MML then coupled 9 fF
+into MML and the row bench read a swing of 0.555 VDD at tt. X now jogs beside
+the ground rail with the word line between it and MML (0.471 VDD).
+
+Substrate taps under the implant area
+-------------------------------------
+
+Taps of 0.40 x 0.32 um failed the 0.25 um2 minimum p+ implant area (pSD.k).
+They are now 0.70 um wide.
+
+Rows that could not be stacked
+------------------------------
+
+The MIM's TopMetal1 is 1.64 um tall, its minimum width, so two rows at a
+3.0 um pitch with their MIMs at the same place leave 1.36 um between the top
+plates against the 1.64 um minimum (TM1.b). A tile of three identical rows
+fails DRC with two TM1.b errors. The layout script now draws a twin row end
+with the MIM 7.0 um further along, and neighbouring rows alternate the two.
+The row end grew from 10.08 um to 15.35 um.
+
+Matched FML pulled down by the neighbouring rows
+------------------------------------------------
+
+In the first three-row tile the FMLs of neighbouring rows ran on Metal4 0.8 um
+apart across the shared VDD rail, with nothing between them on Metal4.
+Extraction gave 6.5 fF of coupling to the row below and 1.1 fF to the row
+above, about 40% of the FML, and the tile testbench read the matched FML of
+the middle row at 0.585 VDD at ff_hot with both neighbours missing. FML was
+moved to the middle of the row (0.763 VDD), and Metal4 now covers both rails,
+which left 0.23 fF to the neighbours and 0.983 VDD (tile testbench, ff_hot).
+The refill swing of the row rose by about 0.02 VDD from the new MML-to-FML
+coupling.
+
+Store names lost in the extracted row
+-------------------------------------
+
+Once the drawn row replaced the word schematic, the array testbench stopped
+with '.ic syntax error', because the extracted row is flat and names the
+store nodes xcell0_d where the schematic has xcell0.d. The sign-off renames
+probes in the deck one level below an instance, as in the word testbench,
+but not two levels down or in an included file. The array pattern generator
+and the short power testbench now write the extracted names.
+
+Match delay of the drawn row
+----------------------------
+
+The first word testbench run on the extracted row read a one-miss match delay
+of 2.31 ns at ss_cold against 2.20 ns on the schematic with the same
+interlock. The step from the SML at 0.3 V to FML at VDD/2 took 1.33 ns, where
+the plan gives it 1.05 ns, because each SML carries 6.3 fF of wiring against
+2.72 fF estimated. Hand runs of the extracted netlist gave 2.14 ns with the
+pull-downs at 1.2 um and 2.15 ns with the share transistor at 0.45 um. The
+pull-downs are now 1.1 um wide in the schematic and the layout, which gives
+2.20 ns at ss_cold and a refill swing of 0.540 VDD at ff_hot, inside the
+0.55 VDD aim.
+
+Power of the drawn row
+----------------------
+
+The short power testbench read 459.5 uW at tt on the drawn row, where the
+array testbench had read 317.5 uW on the schematic with the plan's wire
+estimates. The words drew 149.6 uW against 91.0, the search-line drivers
+166.4 against 106.5, and the timing block 121.7 against 98.0. Each X node
+carries about 2.5 fF of wiring (its Metal2 run between SL and SLB and its
+jog to the share gate), which every rising search line charges in the
+mismatched cells, each SML 6.3 fF and each FML about 19 fF, and the shorter
+interlock's buf_16 and buf_8 add about 20 uW. The power row stays open after
+its third recorded attempt (see the power record in the datasheet).

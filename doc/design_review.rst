@@ -138,8 +138,7 @@ Review of the first cut
 The first cut departs from the plan in its sizes, its keeper, the PREB
 route, the MATCH capture and the input timing. A reviewer who had only the
 specification, the plan and a list of those changes worked them through by
-hand and found the faults below. None is fixed yet, so each stands as an open
-item.
+hand and found the faults below. Each row says where the fault stands now.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +158,23 @@ item.
      - Fixed. The array testbench starts from rest with its stores set by
        ``.ic``, runs trap integration, and has 42 cycles. A corner took
        19 minutes on one core and the whole ``.ci/run`` 20 minutes on
-       8 cores (design note on the sign-off past CI's time limit).
-     - ``.ci/run`` prints the wall time of each configuration.
+       8 cores (design note on the sign-off past CI's time limit). With the
+       drawn row in every word, an array corner takes ARRAYTIME on one core
+       of this machine (hand runs of the five corners side by side).
+     - ``.ci/run`` prints the wall time and core-minutes of each
+       configuration.
    * - T2
      - major
      - ss_cold, one miss. The 447 ps PRE-to-EVAL gap and the narrower share
        transistor put the match delay at 2.24 ns against 2.5 ns, and the
        mismatch run at ss_cold reaches 2.5 ns in single samples.
      - Fixed. A buf_1 replaces the delay cell, which leaves 111 ps at
-       ff_hot once PRE and PREB are within 5% of the rails. With the second
-       power pass the ss_cold match delay is 2.23 ns.
-     - ``match_delay`` row. Open item ``match_delay_margin`` until the word
-       row is extracted.
+       ff_hot once PRE and PREB are within 5% of the rails. The second
+       revision shortens the interlock to 0.38 ns at ss_cold and widens the
+       pull-downs to 1.1 um, so the drawn row's match delay is 2.20 ns at
+       ss_cold.
+     - ``match_delay``, ``interlock_gap`` and ``interlock_delay`` rows on the
+       extracted row.
    * - T3
      - major
      - tt, all-miss. Every cell mismatches one of the two keys, so each
@@ -180,8 +184,10 @@ item.
      - Fixed. The power cycles hold WE, SE and ADDR and change DIN once a
        cycle, which took the tt figure from 524 to 499 uW. The search-line
        driver is now the EVAL nand and one inverter with a 2.0 um pMOS and a
-       0.55 um nMOS (148 to 107 uW at tt). The power row is still open.
-     - ``power`` row (open).
+       0.55 um nMOS (148 to 107 uW at tt). The own latches of the second
+       revision took the schematic to 317.5 uW, but the drawn row's wiring
+       raises the words and the search lines again (Power record).
+     - ``power`` row (open item ``peatag:spec:power``).
    * - T4
      - major
      - The 16 um keeper limiter holds about 42 fF of channel. The
@@ -189,20 +195,22 @@ item.
        falls, which is 25 to 40% of the all-miss refill charge, so the
        simulated refill swing can read 0.06 to 0.09 VDD low. The keeper's
        inverter never turns the keeper off at any corner.
-     - Not fixed. The limiter gives 4.7 fC at ss_cold, a quarter of the
-       refill charge. Split into eight 2 um segments it reads 0.015 to
-       0.026 VDD higher, but that netlist stopped the array testbench's
-       solver, so it is not in the macro yet (design note on the limiter's
-       channel charge).
-     - ``refill_swing`` row. Open item ``keeper_limiter``.
+     - Fixed by the second revision. The limiter and its inverter are gone,
+       and the keeper is two 0.15/2 um pMOS in series with their gates on
+       MISS, so it turns off in every miss. Its charge in a miss is still 8 to
+       13% of the refill charge (review V4).
+     - ``refill_swing`` row. Open item ``keeper_charge``.
    * - T5
      - minor
      - The limiter alone is about 16.5 um long, so the row end grows from
        8 um to about 24 um and the row to about 87 um, which lengthens the
        PRE and FML wires.
-     - Not fixed. The limiter must be folded and the FML circuit placed next
-       to the last segment when the row is drawn.
-     - Open item ``word_row_layout``.
+     - Fixed. The limiter is gone. The drawn row end holds the precharge,
+       the keeper, the FML precharge and inverter under the MIM, and is
+       15.35 um long because neighbouring rows stagger their MIMs. The row is
+       113.15 x 3.0 um.
+     - DRC and LVS of peatag_word, and the extracted row in every word and
+       array run.
    * - T6
      - minor
      - Stretch, ss_cold at 0.95 V, all-miss. The 9 fF capacitor and the
@@ -211,8 +219,70 @@ item.
      - None yet. The low_supply run at ss_cold and 0.95 V gives no errors,
        with the all-miss delay at 3.06 ns and the one-miss delay at 4.0 ns,
        so the case holds on the schematic with little margin. A larger
-       capacitor (about 12 fF) would restore it.
+       capacitor (about 12 fF) would restore it. On the drawn row, with its
+       larger MML and the 1.1 um pull-downs, the run gives no errors and a
+       one-miss delay of 4.15 ns.
      - ``low_supply`` stretch row.
+
+Second revision
+---------------
+
+The second revision of the plan (own data and capture latches on a shared
+clock pair, the MML keeper turned off by MISS, PRE in vertical runs through
+the segment gaps, a shorter PRE-to-EVAL interlock) was reviewed by a reviewer
+who had only the specification and the plan, working its cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 26 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - V1
+     - major
+     - A search hits word 3, then a cycle with WE and SE both high or an idle
+       cycle follows. Capture latches that open only in a search and are
+       MATCH themselves would still read 1 on word 3.
+     - The own capture latches keep the first cut's structure. SEARCHQ is
+       captured every cycle, MISS only in a search, and MATCH is SEARCHQ and
+       not MISSQ, with the SEARCHQ rise delayed by one delay cell.
+     - Array bench cycles with WE and SE both high and idle between searches,
+       MATCH checked after each (``function_typical`` and ``function`` rows at
+       every corner, on the drawn row).
+   * - V2
+     - major
+     - PRE is four separate pieces of metal inside one drawn row, so LVS of
+       the row alone sees four nets where the schematic has one, and the row
+       bench has no single PRE.
+     - Each piece is labelled PRE and declared ``joined``. The row bench
+       drives them from one buffer, and spice/peatag carries the 17 fF feed
+       below the array.
+     - LVS of peatag_word in its analog configuration, the ``row`` bench, and
+       the word and array benches on the extracted row.
+   * - V3
+     - minor
+     - The revised power budget could not be met as written. The timing block
+       lands near 95 to 100 uW and the words near 90 uW, so the total is
+       about 355 to 360 uW.
+     - Budget restated at 355 uW, design target 360 uW.
+     - ``power`` row on the array bench at tt with the group split, and the
+       short power bench (``make power``). The schematic with the plan's wire
+       estimates met it at 317.5 uW. The drawn row does not (open item
+       ``peatag:spec:power``, Power record).
+   * - V4
+     - major
+     - A 0.15/2 um keeper on MISS holds the leakage but stays on from PRE
+       falling until MISS rises, about 20% of the all-miss refill charge
+       where the plan allows 5%.
+     - Keeper sized by its charge in a miss, as a stack of short devices.
+       Two 0.15/2 um pMOS in series give 8 to 13% (one to sixteen devices
+       were tried), because the channel of the stack discharges into the
+       falling MML.
+     - ``make keeper`` at every corner, recorded in Runs outside CI. Open
+       item ``keeper_charge``.
 
 Cases worked that held
 ----------------------
