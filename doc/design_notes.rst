@@ -366,4 +366,4 @@ carries about 2.5 fF of wiring (its Metal2 run between SL and SLB and its
 jog to the share gate), which every rising search line charges in the
 mismatched cells, each SML 6.3 fF and each FML about 19 fF, and the shorter
 interlock's buf_16 and buf_8 add about 20 uW. The power row stays open after
-its third recorded attempt (see the power record in the datasheet).
+its third recorded attempt (Power record).

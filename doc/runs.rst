@@ -1,0 +1,137 @@
+Runs outside CI
+===============
+
+These runs are too long or too special for every landing. Each is a make
+target, and its result is recorded here with the circuits it ran on. All of
+them ran on the circuits of commit 036f55b, which the later commits change
+only in documents, make targets and the open list.
+
+Crossings
+---------
+
+``make crossings`` runs the word, row and short power testbenches at the five
+crossings that the sign-off corners leave out, and the array testbench at the
+first two (configurations extra/peatag.toml and extra/peatag_word.toml). Every
+word and array run uses the extracted word row. Every row of the
+specification that applies is met at every crossing. The power row binds at
+tt only, and its figures are printed for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, supply, temperature, passives
+     - match delay (ns)
+     - refill swing, word (VDD)
+     - refill swing, row (VDD)
+     - matched FML (VDD)
+     - word errors
+     - interlock gap (ns)
+     - power (uW)
+   * - ss_hot
+     - ss, 1.08 V, 85 C, wcs
+     - 1.93
+     - 0.502
+     - 0.504
+     - 0.997
+     - 0
+     - 0.259
+     - 364.4
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C, bcs
+     - 1.06
+     - 0.533
+     - 0.531
+     - 0.994
+     - 0
+     - 0.153
+     - 381.9
+   * - ff_cold_high
+     - ff, 1.32 V, -40 C, bcs
+     - 0.66
+     - 0.529
+     - 0.530
+     - 0.997
+     - 0
+     - 0.103
+     - 568.1
+   * - ss_passives_fast
+     - ss, 1.08 V, -40 C, bcs
+     - 2.20
+     - 0.491
+     - 0.493
+     - 0.997
+     - 0
+     - 0.279
+     - 358.8
+   * - ff_passives_slow
+     - ff, 1.32 V, 85 C, wcs
+     - 0.75
+     - 0.529
+     - 0.527
+     - 0.996
+     - 0
+     - 0.108
+     - 583.8
+
+ARRAYCROSSINGS
+
+The smallest interlock gap of all runs is 0.103 ns at fast and cold with the
+high supply, against the project's own 0.1 ns row. It is the corner where the
+gates are fastest against the PRE and PREB edges, and it holds.
+
+Three-row tile
+--------------
+
+``make tile`` draws three word rows as they stand in the array (the middle
+row mirrored against its neighbours and the MIMs staggered), checks the tile
+with the kit's DRC and LVS, extracts it and runs the tile testbench at ff_hot.
+The middle row matches, and both neighbours miss in one bit. DRC and LVS
+pass. The middle row's FML stays at 0.982 VDD at the end of the 5 ns window
+(0.981 VDD at its lowest), against 0.7 VDD, both neighbours' MISS rise, the
+middle row's MISS stays at 0.004 VDD, and the highest SML of the middle row
+is 22 mV. A tile of three identical rows, with the MIMs at the same place,
+fails DRC on TM1.b, which is why the rows alternate their row ends.
+
+Keeper charge
+-------------
+
+``make keeper`` probes the MISS-gated keeper over the all-miss searches of
+the word testbench at every corner. The probe finds the keeper by its
+connections, so it runs the row's schematic, which carries no row wiring.
+The share is the charge that the keeper gives the MML from PRE falling to
+MISS rising, over the refill charge after PRE rises, worse of the two
+all-miss searches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - keeper charge (fC)
+     - refill charge (fC)
+     - share
+   * - tt
+     - 1.31
+     - 11.4
+     - 11.5%
+   * - ss_cold
+     - 1.42
+     - 10.0
+     - 14.2%
+   * - ff_hot
+     - 1.39
+     - 13.1
+     - 10.6%
+   * - sf_cold
+     - 1.42
+     - 9.6
+     - 14.7%
+   * - fs_hot
+     - 1.36
+     - 13.3
+     - 10.3%
+
+The plan allows 5%. The same probe on the schematic with the plan's wire
+estimates gave 7.9 to 12.7%, and no stack of 0.15 um wide devices got under
+8% (design note on the keeper charge). The open item ``keeper_charge`` stands
+until the keeper's channel charge is kept off the falling MML.

@@ -36,40 +36,45 @@ Every device is sg13_lv at 1.2 V, and every figure is untrimmed.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (no block is
-drawn yet). They come from a run of `.ci/run` on a clean clone of commit
-1f7f8ec (22 December 2026), which has the same circuits and testbenches as
-this one, read from its run folders. That run ended `SIGNOFF OPEN`. A row
-marked open stands in `signoff/pending`.
+The match-line rows, function and mismatch are judged on the drawn word row:
+every word and array run simulates the row as Magic extracts it
+(capacitance only), and the rest of the macro as its schematic with estimated
+wire loads. The figures below come from hand runs of `signoff sim` on the
+circuits of commit 036f55b, the same circuits as this commit, one bench at a
+time over every corner (word and array at the five corners, the word's
+50-sample mismatch at ss_cold and ff_hot, the row at its three). A row marked
+open stands in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
-|---|---|---|---|---|---|---|---|
-| match delay (ns) | at most 2.5 | 1.14 | 2.23 | 0.78 | 1.66 | 0.97 | met on the schematic, extraction open |
-| refill swing, all four SMLs missed (VDD) | at most 0.65 | 0.471 | 0.445 | 0.486 | 0.445 | 0.487 | met on the schematic, extraction open |
-| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | 1.007 | 1.007 | 1.004 | 1.009 | 1.006 | met on the schematic, extraction open |
-| word search errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| stray word-line pulses, inputs only inside the setup and hold window | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| supply power, all-miss, key alternating (uW) | at most 400 at tt | 430.7 | 332.8 | 560.4 | 339.2 | 533.9 | not met at tt, open |
-| mismatch run of the word, errors and matched FML | 0 errors, FML at least 0.6 VDD | | 50 samples: 0 errors, lowest matched FML 1.006 VDD | 50 samples: 0 errors, lowest matched FML 1.002 VDD | | | met |
-| stretch: word errors at 0.95 V | 0 | | 0 | | | | stretch, met |
-| stretch: match delay (ns) | at most 2.0 at ss_cold |  | 2.23 |  |  |  | stretch, not met |
-| model agreement, self-test logic and flow | | | | | | | not built, open |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | source | status |
+|---|---|---|---|---|---|---|---|---|
+| match delay (ns) | at most 2.5 | 1.10 | 2.20 | 0.75 | 1.64 | 0.91 | extracted row | met |
+| refill swing, all four SMLs missed, word (VDD) | at most 0.65 | 0.516 | 0.477 | 0.540 | 0.495 | 0.532 | extracted row | met |
+| refill swing, row alone (VDD) | at most 0.65 | 0.516 | 0.479 | 0.538 | | | extracted row | met |
+| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | 0.997 | 0.997 | 0.996 | 0.997 | 0.997 | extracted row | met |
+| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
+| stray word-line pulses, inputs only inside the setup and hold window | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
+| PRE to EVAL gap (ns, project row) | at least 0.1 | 0.156 | 0.279 | 0.108 | 0.197 | 0.136 | extracted row | met |
+| PRE to EVAL interlock (ns, project row) | at most 0.40 at ss_cold | 0.245 | 0.381 | 0.171 | 0.296 | 0.214 | extracted row | met |
+| supply power, all-miss, key alternating (uW) | at most 400 at tt | 459.8 | 358.9 | 583.0 | 365.8 | 566.0 | extracted row | not met at tt, open |
+| mismatch run of the word, errors and matched FML | 0 errors, FML at least 0.6 VDD | | 50 samples: 0 errors | 50 samples: 0 errors, lowest matched FML 0.995 VDD | | | extracted row | met |
+| stretch: word errors at 0.95 V | 0 | | 0 | | | | extracted row | stretch, met |
+| stretch: match delay (ns) | at most 2.0 at ss_cold | | 2.20 | | | | extracted row | stretch, not met |
+| model agreement, self-test logic and flow | | | | | | | | not built, open |
 
-The power row binds at tt only, and the other corners are printed for reference.
-At tt the all-miss power splits into 94.6 uW for the words, 107.4 uW for the
-search-line drivers, 2.7 uW for the bitline drivers, 111.5 uW for the timing
-block and 114.4 uW for the latches, decoder and MATCH logic (430.7 uW in all).
-The kit latches and the control lines cost about twice their share of the
-plan's budget. The smallest gaps over the five corners are 0.59 ns from EVAL
-falling to the input latches opening, 0.53 ns from a word line falling to the
-latches opening, and 0.43 ns from the far search line falling below 0.2 V to
-PRE rising, all at ff_hot. In the 50-sample mismatch runs the match delay
-spans 2.18 to 2.36 ns at ss_cold and 0.77 to 0.81 ns at ff_hot.
+The drawn row passes DRC with zero errors and matches its schematic in LVS.
+It is 113.15 x 3.0 um: sixteen cells of 5.5 x 3.0 um in four segments, a
+2.45 um gap after each segment for its SML reset and FML pull-down, and a
+15.35 um row end. The power row binds at tt only, and the other corners are
+printed for reference. On the schematic with the plan's wire estimates the
+macro drew 317.5 uW at tt, and the drawn row's wiring adds about 140 uW (the
+Power record in doc/power.rst gives the split and what would close the row).
+The crossings of the supply, temperature and passive ranges and the
+three-row tile are recorded in doc/runs.rst.
 
-The whole `.ci/run` took 20 minutes of wall time on 8 cores (1,205 s for the
-sign-off, 151 core-minutes in all). Each array corner took 19 minutes on one
-core, so a 2-core machine would need about 80 minutes.
+An array corner took 22 minutes of one core on this 8-core machine with the
+five corners side by side (106 core-minutes), and a word run about 45 s.
+
+![The drawn word row](doc/peatag_word_layout.png)
 
 ![MML, SML and FML of the word testbench at tt](doc/word_waveforms.png)
 
@@ -78,14 +83,14 @@ core, so a 2-core machine would need about 80 minutes.
 ## Use
 
 The project needs the `signoff` command installed on this machine, together
-with ngspice, xschem and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose
+with ngspice, xschem, Magic and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, and is not a sign-off.
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job: installs the Python packages, netlists the leaf cells and runs the whole macro at the typical corner, printing its figures |
-| `make test` | the tests: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, with its wall time and the open list |
+| `make typical` | the main job: installs the Python packages, netlists the leaf cells, draws the word row and runs the whole macro at the typical corner, printing its figures |
+| `make test` | the tests: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, with its wall time and core-minutes, and the open list |
 
 `.ci/run` installs the system packages and calls `make test`. A single
 corner of one testbench runs with `make word CORNER=ss_cold` (or `make typical
@@ -94,21 +99,24 @@ and draws the two plots below from them with `scripts/plot_word.py` and
 `scripts/plot_array.py`, which generate `doc/word_waveforms.png` and
 `doc/array_match.png`.
 
-`make power` runs the power testbench, eight all-miss searches of the whole
-macro at tt with the key alternating between complements, outside the
-sign-off. It takes about 3.5 minutes and prints the power of each block group
-and the total over the last five cycles. On the circuits of commit 5653a8c,
-which are those of the results above, it read 430.4 uW where the array
-testbench reads 430.7 uW, with every group within 0.4 uW.
+`make power` runs the short power testbench, eight all-miss searches of the
+whole macro at tt with the key alternating between complements, outside the
+sign-off. It takes about 4 minutes and prints the power of each block group
+and the total over the last five cycles. On the circuits of commit 036f55b it
+read 459.5 uW where the array testbench reads 459.8 uW. `make crossings`,
+`make tile` and `make keeper` make the runs recorded in doc/runs.rst, and
+`make layout` draws the word row in Magic under build/layout.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: cam_cell, sml_reset, mml_pre, fml, sl_drv, bl_drv, data_latch, capture_latch |
+| `layout/` | the Magic script that draws the word row, its twin row end and the three-row tile |
 | `spice/` | hand-written levels above the leaves: peatag_word, peatag_timing, peatag_io, peatag |
-| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads), array (the whole macro) and power (the whole macro, all-miss searches only), and the array pattern generator with its output |
+| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads), array (the whole macro), row (the drawn row alone), power (the whole macro, all-miss searches only) and tile (three drawn rows), and the array pattern generator with its output |
 | `measure/` | post-processing of the testbench waveforms into figures |
-| `signoff/` | the sign-off configuration, the specification's limits and the open list |
-| `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configurations (the macro, and the drawn word row), the specification's limits and the open list |
+| `extra/`, `tile/` | configurations for the runs kept out of CI |
+| `doc/` | datasheet, design review, design notes, power record, runs outside CI and plots |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
