@@ -74,7 +74,12 @@ tt only, and its figures are printed for reference.
      - 0.108
      - 583.8
 
-ARRAYCROSSINGS
+The array testbench wrote and searched its full pattern without a wrong
+MATCH bit and without a stray word-line pulse at both of its crossings. At
+ss_hot it drew 364.5 uW, and its smallest gaps were 1.20 ns from EVAL falling
+to the input latches opening, 1.02 ns from a word line falling to the latches
+opening and 0.48 ns from the far search line below 0.2 V to PRE rising. At
+ff_hot_low it drew 382.0 uW with gaps of 0.84, 0.72 and 0.37 ns.
 
 The smallest interlock gap of all runs is 0.103 ns at fast and cold with the
 high supply, against the project's own 0.1 ns row. It is the corner where the

@@ -78,7 +78,7 @@ def test_command_fails_without_data(tmp_path):
 def test_bench_stores_the_array_pattern():
     text = BENCH.read_text().replace("\n+", " ")
     stored = [0] * len(array_pattern.STORED)
-    found = re.findall(r"v\(xcore\.xword(\d+)\.xcell(\d+)\.d\)=(\{vdd\}|0) ", text)
+    found = re.findall(r"v\(xcore\.xword(\d+)\.xcell(\d+)_d\)=(\{vdd\}|0) ", text)
     assert len(found) == 16 * 16
     for word, bit, level in found:
         stored[int(word)] |= (level == "{vdd}") << int(bit)
