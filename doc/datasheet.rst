@@ -38,7 +38,8 @@ and not MISS, and only then do the input latches open and PRE rise.
 
 MATCH is captured just after the CLK rising edge that ends a search and is
 held for the whole next cycle. It reads 0 after a write or an idle cycle.
-RST_N clears the control and MATCH latches asynchronously.
+RST_N clears the control, SEARCHQ and capture latches asynchronously. It does
+not clear the address latches, which matter only in a write.
 
 Ports
 -----
@@ -104,9 +105,9 @@ its complement outside it, at every corner.
 Characteristics
 ---------------
 
-The figures below are from the schematic with estimated wire loads, from the
-word and array testbenches at each corner in one sign-off run (the run of the
-results table of the README). No block is drawn yet.
+The figures below are from the word and array testbenches with the drawn word
+row extracted in every word (hand runs of ``signoff sim`` on the circuits of
+commit 036f55b, the runs of the README's results table).
 
 .. list-table::
    :header-rows: 1
@@ -118,24 +119,24 @@ results table of the README). No block is drawn yet.
      - ff_hot
    * - match delay, PRE falling to FML at VDD/2, one miss
      - at most 2.5 ns
-     - 1.14 ns
-     - 2.23 ns
-     - 0.78 ns
+     - 1.10 ns
+     - 2.20 ns
+     - 0.75 ns
    * - MML refill swing, all four SMLs missed
      - at most 0.65 VDD
-     - 0.47 VDD
-     - 0.45 VDD
-     - 0.49 VDD
+     - 0.52 VDD
+     - 0.48 VDD
+     - 0.54 VDD
    * - matched FML at the end of the window
      - at least 0.7 VDD at ff_hot
-     - 1.01 VDD
-     - 1.01 VDD
+     - 1.00 VDD
+     - 1.00 VDD
      - 1.00 VDD
    * - supply power, all-miss searches at 100 MHz
      - at most 400 uW at tt
-     - 431 uW (not met)
-     - 333 uW
-     - 560 uW
+     - 460 uW (not met)
+     - 359 uW
+     - 583 uW
 
 Corners: tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and
 -40 C, ff_hot is fast at 1.32 V and 85 C.
