@@ -159,8 +159,8 @@ hand and found the faults below. Each row says where the fault stands now.
        ``.ic``, runs trap integration, and has 42 cycles. A corner took
        19 minutes on one core and the whole ``.ci/run`` 20 minutes on
        8 cores (design note on the sign-off past CI's time limit). With the
-       drawn row in every word, an array corner takes ARRAYTIME on one core
-       of this machine (hand runs of the five corners side by side).
+       drawn row in every word, an array corner takes 20 to 22 minutes on one core
+       of this machine (local run of .ci/run on a clean clone of 79332bf).
      - ``.ci/run`` prints the wall time and core-minutes of each
        configuration.
    * - T2

@@ -71,8 +71,13 @@ Power record in doc/power.rst gives the split and what would close the row).
 The crossings of the supply, temperature and passive ranges and the
 three-row tile are recorded in doc/runs.rst.
 
-An array corner took 22 minutes of one core on this 8-core machine with the
-five corners side by side (106 core-minutes), and a word run about 45 s.
+A run of `.ci/run` on a clean clone of commit 79332bf, with an empty HOME,
+gave the same figures and ended `SIGNOFF OPEN` for the macro and
+`SIGNOFF PASS` for the word row, with both planted faults caught. It took
+23.4 minutes of wall time on this 8-core machine: 1,374 s and 163.7
+core-minutes for signoff/peatag.toml, 24 s and 1.3 core-minutes for
+signoff/peatag_word.toml. Each array corner took 20 to 22 minutes on one
+core against its 45-minute limit, and each word run about 30 s.
 
 ![The drawn word row](doc/peatag_word_layout.png)
 
