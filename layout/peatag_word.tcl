@@ -85,6 +85,19 @@ proc label_on {layer name x y {port ""}} {
     }
 }
 
+# column ports BL, BLB, SL and SLB of all sixteen bits, numbered from port; returns the next number
+proc column_labels {port} {
+    global segment_width cell_width
+    foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
+        for {set i 0} {$i < 16} {incr i} {
+            set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
+            label_on m2 $name$i $x 1.75 $port
+            incr port
+        }
+    }
+    return $port
+}
+
 # horizontal tracks, centre heights
 set y_x 0.32
 set y_wl 0.73
@@ -450,14 +463,7 @@ foreach {word_name end_name} {peatag_word peatag_end peatag_word_twin peatag_end
     place $end_name end [expr {4 * $segment_width}] 0
 
     # ports, in the order of the schematic
-    set port 1
-    foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
-        for {set i 0} {$i < 16} {incr i} {
-            set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
-            label_on m2 $name$i $x 1.75 $port
-            incr port
-        }
-    }
+    set port [column_labels 1]
     label_on m3 WL 1.5 $y_wl $port
     incr port
     for {set s 0} {$s < 4} {incr s} {
@@ -495,14 +501,7 @@ foreach {word_name y orient} $tile_rows {
 }
 
 # tile ports, the columns and shared lines once and the row lines for each row
-set port 1
-foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
-    for {set i 0} {$i < 16} {incr i} {
-        set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
-        label_on m2 $name$i $x 1.75 $port
-        incr port
-    }
-}
+set port [column_labels 1]
 foreach row {0 1 2} {
     set y [expr {$row * $row_height + ($row % 2 ? $row_height - $y_wl : $y_wl)}]
     label_on m3 WL$row 1.5 $y $port
