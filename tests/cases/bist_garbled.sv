@@ -1,0 +1,5 @@
+module bist_garbled;
+    initial begin
+        $display("failures = %0d", failures
+    end
+endmodule
