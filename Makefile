@@ -86,6 +86,12 @@ keeper: deps netlist layout word_schematic
 power: deps netlist layout word_schematic
 	signoff sim $(EXTRA) power --corner tt --samples 0
 
+# self-test controller in Icarus: the testbench around the model, the reset test and the injection
+# run, with the logs in build/bist
+.PHONY: bist
+bist:
+	python3 -m measure.bist
+
 # the crossings that the sign-off corners leave out, outside CI: the word, row and short power
 # benches at all five, the array bench at the first two; the logs go to build/crossings
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
