@@ -96,6 +96,7 @@ module peatag_bist_inject_tb;
 
     // counts by class
     int injected [4], caught [4], located [4];
+    int first_element [4][8];
     int missed_total = 0;
     string names [4] = '{"stuck-at cells", "stuck search lines", "words that never match",
                          "words that always match"};
@@ -117,6 +118,7 @@ module peatag_bist_inject_tb;
             $display("error: no result with %s", describe(fault_class, word, bit_index, value));
         end else if (fail) begin
             caught[fault_class]++;
+            first_element[fault_class][fail_element]++;
             if (fault_class != SEARCH_LINE && fail_word == word) located[fault_class]++;
         end else begin
             missed_total++;
@@ -159,6 +161,9 @@ module peatag_bist_inject_tb;
             else
                 $display("%s: %0d injected, %0d caught, %0d named by fail_word", names[c], injected[c],
                          caught[c], located[c]);
+            $display("%s, caught first by element 0 to 7: %0d %0d %0d %0d %0d %0d %0d %0d", names[c],
+                     first_element[c][0], first_element[c][1], first_element[c][2], first_element[c][3],
+                     first_element[c][4], first_element[c][5], first_element[c][6], first_element[c][7]);
             total_injected += injected[c];
             total_caught += caught[c];
             if (c != SEARCH_LINE) begin
