@@ -42,7 +42,7 @@ Ports
      - asynchronous reset of the controller, active low
    * - start
      - input
-     - a rising level begins a test
+     - a rising level begins a test, synchronous to ``clk``
    * - done
      - output
      - the test has ended, held until the next test

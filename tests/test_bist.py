@@ -59,14 +59,12 @@ def fake_benches(monkeypatch, source):
     monkeypatch.setattr(bist, "BENCHES", benches)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_a_compile_error_fails(tmp_path, monkeypatch):
     fake_benches(monkeypatch, "tests/cases/bist_garbled.sv")
     with pytest.raises(bist.BenchError, match="iverilog exited"):
         bist.run(tmp_path, root=ROOT)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_a_bench_without_figures_fails(tmp_path, monkeypatch):
     fake_benches(monkeypatch, "tests/cases/bist_silent.sv")
     logs = bist.run(tmp_path, root=ROOT)
