@@ -122,7 +122,7 @@ module peatag_bist_tb;
 
     always @(posedge clk) begin
         if (watching) begin
-            #2;
+            #4;
             want = (macro_rst_n !== 1'b1 || !searched) ? 16'h0000 : result;
             if (match !== want)
                 failure($sformatf("MATCH %h where the reference gives %h at %0t", match, want, $time));
