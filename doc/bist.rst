@@ -170,12 +170,11 @@ after the falling edge. The flow must constrain these outputs against the
 falling edge of ``clk``, with an output delay of 0.5 ns for setup and -0.3 ns
 for hold.
 
-MATCH changes 0.6 to 1.5 ns after the rising edge that ends a search (0.6 ns
-in the timed model) and holds until the same time after the next rising edge.
-The controller samples it into 16 registers on the falling edge of ``clk``,
-in the middle of that window, which leaves about 3.5 ns of setup and 5.6 ns
-of hold. Note that
-the kit's library has no falling-edge flip-flop, so synthesis maps these
+MATCH changes 0.6 to 1.5 ns after the rising edge that ends a search and
+holds until the same time after the next rising edge. The controller samples
+it into 16 registers on the falling edge of ``clk``, in the middle of that
+window, which leaves about 3.5 ns of setup and 5.6 ns of hold. Note that the
+kit's library has no falling-edge flip-flop, so synthesis maps these
 registers onto rising-edge flip-flops behind a clock inverter. The compare
 from those registers to the rising-edge registers is a half-cycle path of
 5 ns. For the flow, MATCH has an input delay of 1.5 ns (maximum) and 0.6 ns
