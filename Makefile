@@ -106,6 +106,11 @@ plots: typical word
 	python3 scripts/plot_word.py build/signoff/peatag.sim.word/spec/word/$(CORNER)
 	python3 scripts/plot_array.py build/signoff/peatag.sim.array/spec/array/$(CORNER)
 
+# stock OpenROAD flow on the self-test controller, routed, with its work folders in build/flow
+.PHONY: flow
+flow:
+	python3 -m flow.run build/flow
+
 unit: deps
 	python3 -m pytest -q tests
 
