@@ -218,7 +218,10 @@ def figures(work):
 
 def run(command, log, environment, cwd):
     with open(log, "w") as handle:
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment, cwd=cwd)
+        try:
+            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment, cwd=cwd)
+        except OSError as error:
+            raise ReportError(f"cannot start {command[0]}: {error.strerror}") from None
     if done.returncode != 0:
         with open(log) as handle:
             tail = handle.readlines()[-30:]
