@@ -6,7 +6,7 @@ set from_macro [get_ports {match[*]}]
 set test_inputs [get_ports {rst_n start}]
 set test_outputs [get_ports {done fail fail_element[*] fail_word[*] fail_key[*]}]
 
-# the macro latches its inputs at CLK falling: setup 0.5 ns, hold 0.3 ns
+# macro inputs, latched at CLK falling with 0.5 ns setup and 0.3 ns hold
 set_output_delay -clock clk -clock_fall -max 0.5 $to_macro
 set_output_delay -clock clk -clock_fall -min -0.3 $to_macro
 
