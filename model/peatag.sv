@@ -1,30 +1,40 @@
 `timescale 1ns / 1ps
 
 module peatag #(
-    // interlock, PRE falling to EVAL rising
-    parameter real T_INTERLOCK = 0.25,
-    // EVAL rising to the far search line at VDD/2
-    parameter real T_SEARCH_LINE = 0.25,
-    // search line at VDD/2 to the missed SML at the pull-down threshold
-    parameter real T_SML = 0.20,
-    // SML at the threshold to FML at VDD/2, one pull-down
-    parameter real T_FML = 0.40,
-    // CLK falling to PRE falling
-    parameter real T_CLK_PRE = 0.20,
-    // CLK rising to the capture pulse closing
-    parameter real T_CAPTURE = 0.30,
-    // CLK rising to MATCH valid
-    parameter real T_CLK_MATCH = 0.60,
-    // input window around CLK falling
+    // the defaults are typical-corner figures of the model bench, which overrides them all
+
+    // timing block, ns
+    parameter real T_CLK_PRE = 0.49,        // CLK falling to PRE falling, in a search
+    parameter real T_INTERLOCK = 0.25,      // PRE falling to EVAL rising
+    parameter real T_EVAL_FALL = 0.23,      // CLK rising to EVAL falling
+    parameter real T_CAPTURE = 0.88,        // CLK rising to the close of the MISS capture pulse
+    parameter real T_PRE_RISE = 1.09,       // CLK rising to PRE rising
+    parameter real T_CLK_MATCH = 1.06,      // CLK rising to MATCH settled
+    parameter real T_CLK_WL = 0.53,         // CLK falling to the word-line enable, in a write
+
+    // match path, ns
+    parameter real T_SEARCH_LINE = 0.15,    // EVAL rising to the search line at VDD/2
+    parameter real T_SML = 0.20,            // search line at VDD/2 to the missed SML at 0.3 V
+    parameter real T_FML = 0.51,            // SML at 0.3 V to FML at VDD/2 through one pull-down
+
+    // input window around CLK falling, ns
     parameter real T_SETUP = 0.5,
     parameter real T_HOLD = 0.3,
-    // energy of each operation in pJ, by group
-    parameter real E_WORD_MISS = 0.0,
-    parameter real E_SEARCH_LINES = 0.0,
-    parameter real E_TIMING = 0.0,
-    parameter real E_LATCHES = 0.0,
-    parameter real E_WRITE = 0.0,
-    parameter real E_IDLE = 0.0
+
+    // energy, pJ
+    parameter real E_TIMING_SEARCH = 1.15,  // timing block, one search
+    parameter real E_TIMING_WRITE = 0.62,   // timing block, one write
+    parameter real E_TIMING_IDLE = 0.37,    // timing block, one idle cycle
+    parameter real E_LATCHES = 0.032,       // input and capture latches, every cycle
+    parameter real E_CAPTURE = 0.014,       // MISS capture, in a search
+    parameter real E_TOGGLE = 0.012,        // each input bit that changes, with its drivers' inputs
+    parameter real E_LINE = 0.043,          // one search-line driver and its line, every cell matching
+    parameter real E_CELL = 0.0043,         // each mismatched cell, whose compare node the line charges
+    parameter real E_WORD_MATCH = 0.0,      // a matching word
+    parameter real E_WORD_MISS = 0.065,     // a word with one missed SML: SML, FML and MML refill
+    parameter real E_SML_MISS = 0.012,      // each further missed SML of the same word
+    parameter real E_WRITE = 0.64,          // bitline drivers, word line and row, no cell flipped
+    parameter real E_WRITE_FLIP = 0.012     // each cell that flips in a write
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -35,15 +45,23 @@ module peatag #(
     output logic [15:0] MATCH
 );
 
-    localparam real T_MATCH_DELAY = T_INTERLOCK + T_SEARCH_LINE + T_SML + T_FML;
+    // PRE falling to FML at VDD/2 with one missed SML, the slowest miss
+    localparam real T_MATCH = T_INTERLOCK + T_SEARCH_LINE + T_SML + T_FML;
+    localparam real T_MATCH_OUT = T_CLK_MATCH > T_CAPTURE ? T_CLK_MATCH - T_CAPTURE : 0.0;
 
     // input latches, closed by CLK falling
     logic        write_q, search_q;
     logic [3:0]  addr_q;
     logic [15:0] key_q;
+    integer      toggles_q = 0;
     realtime     last_input_change = -1.0e9;
     realtime     last_fall = -1.0e9;
     integer      window_violations = 0;
+
+    logic pre = 1'b1;
+    logic eval = 1'b0;
+    logic lines_on = 1'b0;
+    logic wl_enable = 1'b0;
 
     always @(WE or SE or ADDR or DIN) begin
         last_input_change = $realtime;
@@ -59,27 +77,35 @@ module peatag #(
             last_fall = $realtime;
             if ($realtime - last_input_change < T_SETUP)
                 window_violations = window_violations + 1;
-            write_q  = WE;
-            search_q = SE && !WE;
-            addr_q   = ADDR;
-            key_q    = DIN;
+            toggles_q = $countones(DIN ^ key_q);
+            write_q   = WE;
+            search_q  = SE && !WE;
+            addr_q    = ADDR;
+            key_q     = DIN;
+            if (search_q) pre <= #(T_CLK_PRE) 1'b0;
+            if (write_q) wl_enable <= #(T_CLK_WL) 1'b1;
         end
     end
 
-    // evaluate phase: search lines carry the key while EVAL is high
-    logic        eval = 1'b0;
-    wire  [15:0] sl  = eval ? key_q : 16'h0000;
-    wire  [15:0] slb = eval ? ~key_q : 16'h0000;
+    // timing block
+    always @(negedge pre) eval <= #(T_INTERLOCK) 1'b1;
 
-    always @(negedge CLK) begin
-        #(T_CLK_PRE + T_INTERLOCK) if (search_q && RST_N) eval = 1'b1;
+    always @(posedge CLK) begin
+        eval <= #(T_EVAL_FALL) 1'b0;
+        pre <= #(T_PRE_RISE) 1'b1;
+        wl_enable <= 1'b0;
     end
 
-    always @(posedge CLK) eval = 1'b0;
+    // search lines, both low outside the evaluate window
+    always @(eval) lines_on <= #(T_SEARCH_LINE) eval;
+
+    wire [15:0] sl  = lines_on ? key_q : 16'h0000;
+    wire [15:0] slb = lines_on ? ~key_q : 16'h0000;
 
     // words
-    logic [15:0] miss_q;
-    logic        searched_q;
+    wire  [15:0] word_mismatch [16];
+    wire  [15:0] miss_now;
+    integer      flips = 0;
 
     for (genvar w = 0; w < 16; w++) begin : g_word
         logic [15:0] bits;
@@ -87,49 +113,80 @@ module peatag #(
         wire  [15:0] mismatch = (sl & ~stored) | (slb & stored);
         logic        miss = 1'b0;
 
-        always @(negedge CLK)
-            #(T_CLK_PRE) if (write_q && addr_q == w) bits = key_q;
+        assign word_mismatch[w] = mismatch;
+        assign miss_now[w] = miss;
 
-        // the SML resets end a late miss when EVAL falls; a word never written misses as x
-        always @(posedge eval)
-            #(T_SEARCH_LINE + T_SML + T_FML) if (eval && |mismatch !== 1'b0) miss = |mismatch;
+        // an unknown old bit counts as a flip
+        always @(posedge wl_enable) begin
+            if (addr_q == w) begin
+                flips = 0;
+                for (int b = 0; b < 16; b++)
+                    if (bits[b] !== key_q[b]) flips = flips + 1;
+                bits = key_q;
+            end
+        end
 
-        always @(posedge CLK) miss <= #(T_CAPTURE) 1'b0;
+        // a never-written word misses as x
+        always @(negedge pre) begin
+            #(T_MATCH);
+            if (!pre && |mismatch !== 1'b0) miss = |mismatch;
+        end
+
+        // the FML precharge clears MISS
+        always @(posedge pre) miss = 1'b0;
     end
 
-    // capture just after CLK rising, MATCH = SEARCHQ and not MISSQ
-    wire [15:0] miss_now;
-    for (genvar w = 0; w < 16; w++) begin : g_miss
-        assign miss_now[w] = g_word[w].miss;
-    end
+    // capture, MATCH = SEARCHQ and not MISSQ
+    logic        searched_q;
+    logic [15:0] miss_q;
 
-    always @(posedge CLK or negedge RST_N) begin
+    always @(posedge CLK) begin
+        #(T_CAPTURE);
         if (!RST_N) begin
-            searched_q <= 1'b0;
-            miss_q     <= 16'h0000;
+            searched_q = 1'b0;
+            miss_q     = 16'h0000;
         end else begin
-            searched_q <= search_q;
-            if (search_q) miss_q <= miss_now;
+            searched_q = search_q;
+            if (search_q) miss_q = miss_now;
         end
     end
 
-    always @(searched_q or miss_q) MATCH <= #(T_CLK_MATCH) {16{searched_q}} & ~miss_q;
+    // a reset held from the start clears at the first capture, one that falls later at once
+    always @(negedge RST_N) begin
+        searched_q = 1'b0;
+        miss_q     = 16'h0000;
+    end
 
-    // energy, in pJ
-    real energy_pj = 0.0;
+    always @(searched_q or miss_q) MATCH <= #(T_MATCH_OUT) {16{searched_q}} & ~miss_q;
+
+    // energy, in pJ, booked at the end of each evaluate phase
+    real    energy_pj = 0.0;
     integer searches = 0;
     integer writes = 0;
 
-    always @(posedge CLK) begin
-        if (search_q) begin
-            searches = searches + 1;
-            energy_pj = energy_pj + E_SEARCH_LINES + E_TIMING + E_LATCHES
-                + E_WORD_MISS * $countones(miss_now);
-        end else if (write_q) begin
-            writes = writes + 1;
-            energy_pj = energy_pj + E_WRITE;
-        end else begin
-            energy_pj = energy_pj + E_IDLE;
+    always @(posedge CLK) begin : account
+        real    cycle_pj;
+        integer smls;
+
+        if (RST_N) begin
+            cycle_pj = E_LATCHES + E_TOGGLE * toggles_q;
+            if (search_q) begin
+                searches = searches + 1;
+                cycle_pj = cycle_pj + E_TIMING_SEARCH + E_CAPTURE + 16 * E_LINE;
+                for (int w = 0; w < 16; w++) begin
+                    smls = 0;
+                    for (int s = 0; s < 4; s++)
+                        if ($countones(word_mismatch[w][4 * s +: 4]) != 0) smls = smls + 1;
+                    cycle_pj = cycle_pj + E_CELL * $countones(word_mismatch[w]);
+                    cycle_pj = cycle_pj + (smls == 0 ? E_WORD_MATCH : E_WORD_MISS + E_SML_MISS * (smls - 1));
+                end
+            end else if (write_q) begin
+                writes = writes + 1;
+                cycle_pj = cycle_pj + E_TIMING_WRITE + E_WRITE + E_WRITE_FLIP * flips;
+            end else begin
+                cycle_pj = cycle_pj + E_TIMING_IDLE;
+            end
+            energy_pj = energy_pj + cycle_pj;
         end
     end
 
