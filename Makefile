@@ -86,6 +86,11 @@ keeper: deps netlist layout word_schematic
 power: deps netlist layout word_schematic
 	signoff sim $(EXTRA) power --corner tt --samples 0
 
+# timed model: block runs, the model in Icarus and the word on transistors at one corner
+.PHONY: model
+model: deps netlist layout word_schematic
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
 # the crossings that the sign-off corners leave out, outside CI: the word, row and short power
 # benches at all five, the array bench at the first two; the logs go to build/crossings
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
