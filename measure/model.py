@@ -26,8 +26,9 @@ PERIOD = 10e-9
 # the SML level at which its FML pull-down conducts, as in the match-delay budget
 SML_LEVEL = 0.3
 
-# the timing deck: three searches, a write and an idle cycle; the second and third searches
-# differ only in the sixteen input bits that change for the next cycle
+# timing deck cycles
+# The second and third searches differ only in the sixteen input bits that change for the next
+# cycle, which gives the energy of a changed bit.
 TIMING_SEARCHES = (1, 2, 3)
 TIMING_WRITE = 4
 TIMING_IDLE = 5
@@ -37,13 +38,13 @@ TOGGLED_BITS = 16
 # MATCH of word 0 after the searches (match, miss, match) and the write
 MATCH_EDGES = {1: "rise", 2: "fall", 3: "rise", 4: "fall"}
 
-# the row deck: two writes (every cell flips, then none), a full match, one miss in each SML
-# and all bits missed
+# row deck cycles, with the cells that each write flips
 ROW_WRITES = {1: 16, 2: 0}
 ROW_MATCH = 3
 ROW_ONE_MISS = (4, 5, 6, 7)
 ROW_ALL_BITS = 8
-# the twelve columns on their own driver supply: no mismatched cell but in the all-bits search
+# The twelve columns on their own driver supply have no mismatched cell except in the all-bits
+# search.
 LINE_COLUMNS = 12
 EVALUATE = 5e-9
 
