@@ -367,3 +367,50 @@ jog to the share gate), which every rising search line charges in the
 mismatched cells, each SML 6.3 fF and each FML about 19 fF, and the shorter
 interlock's buf_16 and buf_8 add about 20 uW. The power row stays open after
 its third recorded attempt (Power record).
+
+MISS stimulus cleared before the capture
+----------------------------------------
+
+The timing deck of the model testbench drives the MISS of word 0 from a bench
+source, so that it can read CLK rising to MATCH. The source first fell 1.1 ns
+after CLK rose. The capture pulse closes 1.27 ns after CLK rises at ss_cold
+(hand run of ``make model CORNER=ss_cold`` on commit dc8203e), so in the first hand run at ss_cold the miss was
+never captured and MATCH did not fall. MISS now falls 3 ns after CLK rises,
+after the capture at every corner.
+
+MATCH of the model unknown through a held reset
+-----------------------------------------------
+
+The first rewrite of the timed model cleared SEARCHQ and the capture latches
+only on the falling edge of RST_N. A testbench that holds RST_N low from time
+zero gives no such edge, so MATCH stayed unknown through the reset. The capture
+now clears both whenever it runs with RST_N low, and a falling RST_N still
+clears them at once. A hand-run Icarus testbench with RST_N low from the start
+reads MATCH = 0 at 30 ns.
+
+Pull-down gate strap tied to its width
+--------------------------------------
+
+The layout script reaches the gate of each FML pull-down with a poly strap
+that starts 1.84 um up the row, which meets the device only at its width of
+1.1 um. Drawn 0.55 um wide for the planted circuit fault, the gate was left
+open and LVS found the SMLs unmatched. A change of the pull-down width must
+move the strap as well. The planted fault starts it at 1.50 um, and the row
+then passes DRC and LVS.
+
+Search energy of the model below the array testbench
+----------------------------------------------------
+
+The timed model gives an all-miss search with the key alternating between
+complements 4.23 pJ at tt, where the array testbench's 459.8 uW is 4.60 pJ a
+cycle (hand run of ``make model`` at tt on commit dc8203e). By group the model gives the timing
+block 1.15 pJ against 1.22 pJ, the words 1.59 pJ against 1.50 pJ, the latches
+and the driver inputs 0.24 pJ against 0.22 pJ (latches, decoder, MATCH logic
+and bitline drivers), and the search lines 1.24 pJ against 1.66 pJ. The row
+deck loads each search line with the drawn row and the fifteen
+transmission-gate loads of the word testbench, and the likely cause, which no
+run has checked, is the share of the column that those fifteen loads leave
+out (the Metal2 run and cell junctions of each drawn row). The difference is
+about 18 fF a line charged once a search. The model's search energy is
+therefore about 8% low. Lines loaded by sixteen drawn rows would settle it, at
+the cost of a much longer row deck.

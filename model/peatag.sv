@@ -151,7 +151,7 @@ module peatag #(
         end
     end
 
-    // a reset held from the start clears at the first capture, one that falls later at once
+    // RST_N falling clears at once, and a reset held from the start clears at the next capture
     always @(negedge RST_N) begin
         searched_q = 1'b0;
         miss_q     = 16'h0000;
