@@ -374,9 +374,10 @@ MISS stimulus cleared before the capture
 The timing deck of the model testbench drives the MISS of word 0 from a bench
 source, so that it can read CLK rising to MATCH. The source first fell 1.1 ns
 after CLK rose. The capture pulse closes 1.27 ns after CLK rises at ss_cold
-(hand run of ``make model CORNER=ss_cold`` on commit dc8203e), so in the first hand run at ss_cold the miss was
-never captured and MATCH did not fall. MISS now falls 3 ns after CLK rises,
-after the capture at every corner.
+(hand run of ``signoff sim`` of the model testbench at ss_cold on commit
+dc8203e), so in the first hand run at ss_cold the miss was never captured and
+MATCH did not fall. MISS now falls 3 ns after CLK rises, after the capture at
+every corner.
 
 MATCH of the model unknown through a held reset
 -----------------------------------------------
@@ -403,14 +404,15 @@ Search energy of the model below the array testbench
 
 The timed model gives an all-miss search with the key alternating between
 complements 4.23 pJ at tt, where the array testbench's 459.8 uW is 4.60 pJ a
-cycle (hand run of ``make model`` at tt on commit dc8203e). By group the model gives the timing
-block 1.15 pJ against 1.22 pJ, the words 1.59 pJ against 1.50 pJ, the latches
-and the driver inputs 0.24 pJ against 0.22 pJ (latches, decoder, MATCH logic
-and bitline drivers), and the search lines 1.24 pJ against 1.66 pJ. The row
-deck loads each search line with the drawn row and the fifteen
-transmission-gate loads of the word testbench, and the likely cause, which no
-run has checked, is the share of the column that those fifteen loads leave
-out (the Metal2 run and cell junctions of each drawn row). The difference is
-about 18 fF a line charged once a search. The model's search energy is
-therefore about 8% low. Lines loaded by sixteen drawn rows would settle it, at
-the cost of a much longer row deck.
+cycle (hand run of ``signoff sim`` of the model testbench at tt on commit
+dc8203e). By group the model gives the timing block 1.15 pJ against 1.22 pJ,
+the words 1.59 pJ against 1.50 pJ, the latches and the driver inputs 0.24 pJ
+against 0.22 pJ (latches, decoder, MATCH logic and bitline drivers), and the
+search lines 1.24 pJ against 1.66 pJ. The twelve search lines that give the
+line energy in the row deck carry the drawn row and fifteen transmission gates
+for the other words. The likely cause, which no run has checked, is the share
+of the column that those fifteen gates leave out (the Metal2 run and cell
+junctions of each drawn row). The difference is about 18 fF a line charged
+once a search. The model's search energy is therefore about 8% low. Lines
+loaded by sixteen drawn rows would settle it, at the cost of a much longer row
+deck.
