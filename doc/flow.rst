@@ -59,7 +59,7 @@ against the falling edge before.
    * - macro_rst_n, we, se, addr, din (to the macro)
      - valid 0.5 ns before CLK falls and held 0.3 ns after it (output delay against the falling edge, 0.5 ns maximum, -0.3 ns minimum)
    * - match (from the macro)
-     - valid from at most 1.5 ns after CLK rises until at least 0.3 ns after the next rising edge (input delay, 1.5 ns maximum, 0.3 ns minimum)
+     - valid from at most 2.5 ns after CLK rises until at least 0.3 ns after the next rising edge (input delay, 2.5 ns maximum, 0.3 ns minimum); the model bench gives 1.75 ns at ss_cold and 1.06 ns at tt
    * - rst_n, start
      - input delay of 2 ns maximum, 0 minimum
    * - done, fail, fail_element, fail_word, fail_key
@@ -85,9 +85,9 @@ failed step, a missing or unreadable report, a section without a path, a port
 that check_setup finds unconstrained, or constraints read back without both
 derates stops the script with no figure printed.
 
-The figures below are from `make flow` on commit e0a83e7, with the controller
-of commit 26a8360 as rtl/peatag_bist.sv, on 2 cores of a machine shared with
-other runs.
+The figures below are from `make flow` on the commit that set MATCH's input
+delay to 2.5 ns (the controller as merged, ports of commit 26a8360), on 2
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ other runs.
      - 178.08 x 173.88 um (30,965 um2), 13,962 um2 of cells
      -
    * - run time
-     - 233 s, of which detailed routing takes about two thirds
+     - 179 s, of which detailed routing takes about two thirds
      -
 
 .. list-table:: Least slack by path group (ns)
@@ -123,7 +123,7 @@ other runs.
      - 1.535
      - 2.268
      - 3.506
-     - 3.667
+     - 2.667
    * - slow, hold
      - 0.440
      - 0.453
@@ -133,7 +133,7 @@ other runs.
      - 3.627
      - 2.729
      - 4.087
-     - 3.579
+     - 2.579
    * - fast, hold
      - 0.179
      - 0.155

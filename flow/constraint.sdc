@@ -10,9 +10,9 @@ set test_outputs [get_ports {done fail fail_element[*] fail_word[*] fail_key[*]}
 set_output_delay -clock clk -clock_fall -max 0.5 $to_macro
 set_output_delay -clock clk -clock_fall -min -0.3 $to_macro
 
-# MATCH moves between 0.3 and 1.5 ns after CLK rises and is sampled at CLK falling, so setup
-# is a half-cycle path and hold is checked against the falling edge before
-set_input_delay -clock clk -max 1.5 $from_macro
+# MATCH moves between 0.3 and 2.5 ns after CLK rises (1.75 ns at ss_cold) and is sampled at CLK
+# falling, so setup is a half-cycle path and hold is checked against the falling edge before
+set_input_delay -clock clk -max 2.5 $from_macro
 set_input_delay -clock clk -min 0.3 $from_macro
 
 set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $test_inputs
