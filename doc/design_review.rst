@@ -129,8 +129,10 @@ Second review
      - The array bench drives every input valid only from the setup limit to
        the hold limit and its complement outside that window, at every
        corner (``function`` row, and the project's ``input_window`` row on
-       stray word-line pulses). Output constraints for the self-test
-       controller's flow are an open item (``bist_controller``).
+       stray word-line pulses). The self-test controller's flow holds its
+       outputs to the macro to the same window against CLK falling
+       (``bist_slack`` row), and the model counts window violations in the
+       controller's testbench (``bist_bench`` row).
 
 Review of the first cut
 -----------------------
