@@ -13,7 +13,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array keeper power crossings plots test unit signoff clean
+.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
 
 all: netlist layout word_schematic
 
@@ -121,6 +121,13 @@ plots: typical word
 .PHONY: flow
 flow:
 	python3 -m flow.run build/flow
+
+# the datasheet's curves, from the folders of the last whole sign-off run (make signoff)
+datasheet:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 scripts/plot_datasheet.py build/signoff/peatag doc
+	python3 scripts/plot_word.py build/signoff/peatag/spec/word/tt doc/word_waveforms.png
+	python3 scripts/plot_timing.py doc/datasheet_timing.png
 
 unit: deps
 	python3 -m pytest -q tests

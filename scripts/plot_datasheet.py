@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet curves from a sign-off run: python3 scripts/plot_datasheet.py RUN_FOLDER [DOC_FOLDER]"""
 
+import csv
 import glob
 import os
 import sys
@@ -93,6 +94,20 @@ def plot_power(run, target):
     return dict(zip(GROUPS, values)), figures["power_uw"]
 
 
+def spec_values(run):
+    """The run's value of every row at each place, as {row: {where: (value, unit)}}."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise datasheet.DatasheetError(f"no {path}")
+    rows = {}
+    with open(path) as table:
+        for record in csv.DictReader(table):
+            rows.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["unit"])
+    if not rows:
+        raise datasheet.DatasheetError(f"no rows in {path}")
+    return rows
+
+
 def match_valid(run):
     timing = {}
     for corner in CORNERS:
@@ -112,6 +127,7 @@ def main():
         levels = plot_balance(run, os.path.join(doc, "datasheet_balance.png"))
         groups, total = plot_power(run, os.path.join(doc, "datasheet_power.png"))
         timing = match_valid(run)
+        rows = spec_values(run)
     except (datasheet.DatasheetError, word.MeasureError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -127,6 +143,8 @@ def main():
     print(f"power at tt: {total:.1f} uW")
     for corner, (latest, earliest) in timing.items():
         print(f"MATCH after CLK rising at {corner}: {earliest * 1e9:.3f} to {latest * 1e9:.3f} ns")
+    for row, places in rows.items():
+        print(f"row {row}: " + ", ".join(f"{where} {value:.4g} {unit}" for where, (value, unit) in places.items()))
     return 0
 
 

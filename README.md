@@ -39,57 +39,68 @@ Every device is sg13_lv at 1.2 V, and every figure is untrimmed.
 The match-line rows, function and mismatch are judged on the drawn word row:
 every word and array run simulates the row as Magic extracts it
 (capacitance only), and the rest of the macro as its schematic with estimated
-wire loads. The figures below are read from the run folders of a run of
-`.ci/run` on a clean clone of commit 79332bf, whose circuits, benches and
-measurement code are those of this commit (word and array at the five
-corners, the word's 50-sample mismatch at ss_cold and ff_hot, the row at its
-three). Hand runs of `signoff sim` on commit 036f55b gave the same figures. A
-row marked open stands in `signoff/pending`.
+wire loads. The timed model takes its delays and energy from block
+simulations at the same corner and is compared with the extracted word. The
+figures below are read from the run folders of a run of `.ci/run` on a clean
+clone of commit 45631a6 with an empty HOME, whose circuits, benches, model,
+logic and measurement code are those of this commit. A row marked open stands
+in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| match delay (ns) | at most 2.5 | 1.10 | 2.20 | 0.75 | 1.64 | 0.91 | extracted row | met |
+| match delay (ns) | at most 2.5 | 1.098 | 2.204 | 0.749 | 1.635 | 0.911 | extracted row | met |
 | refill swing, all four SMLs missed, word (VDD) | at most 0.65 | 0.516 | 0.477 | 0.540 | 0.495 | 0.532 | extracted row | met |
 | refill swing, row alone (VDD) | at most 0.65 | 0.516 | 0.479 | 0.538 | | | extracted row | met |
-| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | 0.997 | 0.997 | 0.996 | 0.997 | 0.997 | extracted row | met |
+| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | | | 0.996 | | | extracted row | met |
 | array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
-| stray word-line pulses, inputs only inside the setup and hold window | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
+| mismatch run of the word, 50 samples | 0 errors, FML at least 0.6 VDD | | 0 errors, lowest FML 0.995 VDD | 0 errors, lowest FML 0.995 VDD | | | extracted row | met |
+| supply power, all-miss, key alternating (uW) | at most 400 at tt | 459.8 | | | | | extracted row | not met, open |
+| model match delay against transistors (%) | at most 15 | 0.82 | 0.56 | 0.39 | 0.65 | 0.79 | model against extracted row | met |
+| self-test testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | model and controller RTL | met |
+| self-test controller worst slack (ns), violations | at least 0, 0 | 0.155, 0 | | | | | routed layout, stock flow | met |
+| stray word-line pulses, inputs only inside the setup and hold window (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
 | PRE to EVAL gap (ns, project row) | at least 0.1 | 0.158 | 0.279 | 0.108 | 0.192 | 0.138 | extracted row | met |
-| PRE to EVAL interlock (ns, project row) | at most 0.40 at ss_cold | 0.245 | 0.381 | 0.171 | 0.296 | 0.214 | extracted row | met |
-| supply power, all-miss, key alternating (uW) | at most 400 at tt | 459.8 | 358.9 | 583.0 | 365.8 | 566.0 | extracted row | not met at tt, open |
-| mismatch run of the word, errors and matched FML | 0 errors, FML at least 0.6 VDD | | 50 samples: 0 errors | 50 samples: 0 errors, lowest matched FML 0.995 VDD | | | extracted row | met |
+| PRE to EVAL interlock (ns, project row) | at most 0.40 at ss_cold | | 0.381 | | | | extracted row | met |
+| model match delay (ns, project row) | at most 2.5 | 1.107 | 2.216 | 0.752 | 1.646 | 0.918 | model | met |
 | stretch: word errors at 0.95 V | 0 | | 0 | | | | extracted row | stretch, met |
-| stretch: match delay (ns) | at most 2.0 at ss_cold | | 2.20 | | | | extracted row | stretch, not met |
-| model agreement, self-test logic and flow | | | | | | | | not built, open |
+| stretch: match delay (ns) | at most 2.0 at ss_cold | | 2.204 | | | | extracted row | stretch, not met |
 
-The drawn row passes DRC with zero errors and matches its schematic in LVS.
-It is 113.15 x 3.0 um: sixteen cells of 5.5 x 3.0 um in four segments, a
-2.45 um gap after each segment for its SML reset and FML pull-down, and a
-15.35 um row end. The power row binds at tt only, and the other corners are
-printed for reference. On the schematic with the plan's wire estimates the
-macro drew 317.5 uW at tt, and the drawn row's wiring adds about 140 uW (the
-Power record in doc/power.rst gives the split and what would close the row).
-The crossings of the supply, temperature and passive ranges and the
-three-row tile are recorded in doc/runs.rst.
+The model gives 4.23 pJ a search with every word missing and 1.66 pJ a
+write at tt. The drawn row passes DRC with zero errors and matches its
+schematic in LVS. It is 113.15 x 3.0 um in the array: sixteen cells of
+5.5 x 3.0 um in four segments, a 2.45 um gap after each segment for its SML
+reset and FML pull-down, and a 15.35 um row end. The self-test controller
+routes in a core of 178.08 x 173.88 um with 1,024 cells and catches all 608
+faults injected into the model. The power row binds at tt only. On the
+schematic with the plan's wire estimates the macro drew 317.5 uW at tt, and
+the drawn row's wiring adds about 140 uW (the Power record gives the split
+and what would close the row). The datasheet has the curves, the timing and
+the energy at every corner, and the crossings of the supply, temperature and
+passive ranges and the three-row tile are recorded in Runs outside CI.
 
-That run, with an empty HOME, ended `SIGNOFF OPEN` for the macro and
-`SIGNOFF PASS` for the word row, with both planted faults caught. It took
-23.4 minutes of wall time on this 8-core machine: 1,374 s and 163.7
-core-minutes for signoff/peatag.toml, 24 s and 1.3 core-minutes for
-signoff/peatag_word.toml. Each array corner took 20 to 22 minutes on one
-core against its 45-minute limit, and each word run about 30 s.
+That run ended `SIGNOFF OPEN` for the macro (only the power row open) and
+`SIGNOFF PASS` for the word row, with all four planted faults caught. It
+took 28.0 minutes of wall time on this 8-core machine: 1,649 s and 195.3
+core-minutes for signoff/peatag.toml, 19 s and 1.0 core-minutes for
+signoff/peatag_word.toml. Each array corner took 22.5 to 23.4 minutes on one
+core against its 45-minute limit, each word run about 35 s, each model run
+about 1 minute, the self-test testbenches 18 s and the flow 175 s on 2 cores.
+`signoff run --release` passes on signoff/peatag_word.toml and fails on
+signoff/peatag.toml while the power row is open without an out-of-reach
+record.
 
 ![The drawn word row](doc/peatag_word_layout.png)
 
 ![MML, SML and FML of the word testbench at tt](doc/word_waveforms.png)
 
-![Control lines, word lines and MATCH of the array testbench at tt](doc/array_match.png)
+![Match delay at each corner and against supply at ss_cold](doc/datasheet_delay.png)
 
 ## Use
 
 The project needs the `signoff` command installed on this machine, together
-with ngspice, xschem, Magic and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose
-last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+with ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under `FLOW_HOME`, and the IHP SG13G2 PDK under
+`PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, and is not a sign-off.
 
 | command | what it does |
@@ -100,9 +111,14 @@ failing item stands in `signoff/pending`, and is not a sign-off.
 `.ci/run` installs the system packages and calls `make test`. A single
 corner of one testbench runs with `make word CORNER=ss_cold` (or `make typical
 CORNER=ff_hot` for the whole macro). `make plots` runs both testbenches at tt
-and draws the two plots below from them with `scripts/plot_word.py` and
-`scripts/plot_array.py`, which generate `doc/word_waveforms.png` and
-`doc/array_match.png`.
+and draws `doc/word_waveforms.png` and `doc/array_match.png` from them with
+`scripts/plot_word.py` and `scripts/plot_array.py`.
+
+`make model` runs the model testbench at one corner (block simulations, the
+fitted model in Icarus and the word on transistors), `make bist` the
+self-test controller's testbench, reset test and injection run, and `make
+flow` the stock flow on the controller into build/flow. `make datasheet`
+draws the datasheet's curves from the folders of the last `make signoff`.
 
 `make power` runs the short power testbench, eight all-miss searches of the
 whole macro at tt with the key alternating between complements, outside the
@@ -119,9 +135,12 @@ read 459.5 uW where the array testbench reads 459.8 uW. `make crossings`,
 | `xschem/` | leaf cells: cam_cell, sml_reset, mml_pre, fml, sl_drv, bl_drv, data_latch, capture_latch |
 | `layout/` | the Magic script that draws the word row, its twin row end and the three-row tile |
 | `spice/` | hand-written levels above the leaves: peatag_word, peatag_timing, peatag_io, peatag |
-| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads), array (the whole macro), row (the drawn row alone), power (the whole macro, all-miss searches only) and tile (three drawn rows), and the array pattern generator with its output |
-| `measure/` | post-processing of the testbench waveforms into figures |
+| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads), array (the whole macro), row (the drawn row alone), power (the whole macro, all-miss searches only), tile (three drawn rows) and the model's two block decks, and the array pattern generator with its output |
+| `measure/` | post-processing of the testbench waveforms into figures, the model testbench and the controller's testbench runner |
+| `model/` | the timed SystemVerilog model of the macro and its Icarus testbench of the word searches |
+| `rtl/`, `tb/` | the march self-test controller and its testbenches |
+| `flow/` | the script, configuration and constraints that take the controller through the stock flow |
 | `signoff/` | the sign-off configurations (the macro, and the drawn word row), the specification's limits and the open list |
 | `extra/`, `tile/` | configurations for the runs kept out of CI |
-| `doc/` | datasheet, design review, design notes, power record, runs outside CI and plots |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, self-test controller and its layout, design review, design notes, power record, runs outside CI and plots |
+| `tests/` | unit tests of the measurement, fitting and report-reading code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
