@@ -5,7 +5,7 @@ The self-test controller (peatag_bist) is taken from its RTL to a routed
 layout by the stock OpenROAD flow of the PDK's platform ihp-sg13g2, with no
 step of the flow replaced. The flow's own clock tree, timing repair and
 router run at both of the standard-cell library's corners. A last OpenROAD
-session then reads the final database with its extracted parasitics, times
+run then reads the final database with its extracted parasitics, times
 it at each corner alone against the project's constraints, checks the routed
 layout, and gives the two figures that the specification judges.
 `python3 -m flow.run FOLDER` runs it into FOLDER, `make flow` into
