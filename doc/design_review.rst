@@ -74,8 +74,8 @@ First review
        schematic with wire capacitance to ground cannot show it.
      - VDD and VSS rails on both edges of every row, shared with the
        neighbours, and only quiet lines beside the SMLs and the FML.
-     - Extracted three-row tile at ff_hot. Not built yet (open item
-       ``three_row_tile``).
+     - Extracted three-row tile at ff_hot (``make tile``, Runs outside CI,
+       Three-row tile): the matched middle row's FML stays at 0.982 VDD.
    * - R7
      - minor
      - PRE rising within 50 ps of EVAL falling leaves the far search line
