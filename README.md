@@ -85,9 +85,11 @@ core-minutes for signoff/peatag.toml, 19 s and 1.0 core-minutes for
 signoff/peatag_word.toml. Each array corner took 22.5 to 23.4 minutes on one
 core against its 45-minute limit, each word run about 35 s, each model run
 about 1 minute, the self-test testbenches 18 s and the flow 175 s on 2 cores.
-`signoff run --release` passes on signoff/peatag_word.toml and fails on
-signoff/peatag.toml while the power row is open without an out-of-reach
-record.
+`signoff run --release`, run in the project's own folder on the same
+circuits right after that run, ends `SIGNOFF PASS` for the word row and
+`SIGNOFF FAIL` for the macro, whose only failed item is the power row
+(459.8 uW at tt, open without an out-of-reach record); the lock check and all
+three of the macro's planted faults pass in it.
 
 ![The drawn word row](doc/peatag_word_layout.png)
 
