@@ -85,6 +85,10 @@ core-minutes for signoff/peatag.toml, 19 s and 1.0 core-minutes for
 signoff/peatag_word.toml. Each array corner took 22.5 to 23.4 minutes on one
 core against its 45-minute limit, each word run about 35 s, each model run
 about 1 minute, the self-test testbenches 18 s and the flow 175 s on 2 cores.
+A second run of `.ci/run` on a clean clone of 38d06c4, whose changes after
+45631a6 are documents, the open list and a make target for the curves, gave
+every figure the same and took 29.2 minutes (1,703 s and 199.1 core-minutes
+for the macro, array corners 22.5 to 23.5 minutes).
 `signoff run --release`, run in the project's own folder on the same
 circuits right after that run, ends `SIGNOFF PASS` for the word row and
 `SIGNOFF FAIL` for the macro, whose only failed item is the power row
