@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def known_logs():
-    return {name: (CASES / f"bist_{name}.log").read_text() for name in bist.BENCHES}
+    return {name: (CASES / f"bist_{name}_output.txt").read_text() for name in bist.BENCHES}
 
 
 def test_known_figures():
