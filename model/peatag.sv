@@ -77,7 +77,10 @@ module peatag #(
             last_fall = $realtime;
             if ($realtime - last_input_change < T_SETUP)
                 window_violations = window_violations + 1;
-            toggles_q = $countones(DIN ^ key_q);
+            // an unknown old bit counts as a toggle, since $countones of x is not repeatable
+            toggles_q = 0;
+            for (int b = 0; b < 16; b++)
+                if (DIN[b] !== key_q[b]) toggles_q = toggles_q + 1;
             write_q   = WE;
             search_q  = SE && !WE;
             addr_q    = ADDR;
