@@ -416,3 +416,22 @@ junctions of each drawn row). The difference is about 18 fF a line charged
 once a search. The model's search energy is therefore about 8% low. Lines
 loaded by sixteen drawn rows would settle it, at the cost of a much longer row
 deck.
+
+Write energy of the model not repeatable
+----------------------------------------
+
+Two clean-clone runs of the model testbench with identical fitted
+parameters gave 1.656 and 1.680 pJ a write at tt, and repeated runs of one
+compiled model gave 27.7 to 29.4 pJ for the same seventeen writes. The model
+counted the input bits that change at CLK falling with ``$countones`` of
+DIN against the latched key, which is unknown before the first write, and
+Icarus returns no repeatable count for unknown bits (18 toggles of 16 bits
+in one run). The count is now made bit by bit, with an unknown old bit
+counted as a toggle, as the flipped cells of a write already were. The
+write energy at tt is now 1.58 pJ in every run.
+
+The model's timing deck also placed the data latches, search-line and
+bitline drivers and capture latches as single instances with ``m=``. They
+are now repeated instances on the same nodes. The fitted terms moved by up
+to 2% (the interlock from 0.246 to 0.247 ns at tt, the timing block's search
+energy from 1.152 to 1.164 pJ).
