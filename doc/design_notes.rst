@@ -435,3 +435,10 @@ bitline drivers and capture latches as single instances with ``m=``. They
 are now repeated instances on the same nodes. The fitted terms moved by up
 to 2% (the interlock from 0.246 to 0.247 ns at tt, the timing block's search
 energy from 1.152 to 1.164 pJ).
+
+The repeated instances made the timing deck five times slower (7 to 36 s at
+tt under the load of a sign-off run), and the clean-clone run of
+.ci/run on 3130560 took 30.9 minutes, its planted model fault alone 4
+minutes. The model testbench now runs its three decks side by side, each
+one ngspice thread in a folder of its own, which takes a model run at tt
+from 68 to 33 s with the same figures.

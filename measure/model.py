@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -372,9 +373,23 @@ def run_model(folder):
     return model_results(_run(["vvp", "-n", binary], folder, os.path.join(folder, "model.log"), 5))
 
 
+def simulate_all(folder, header, netlist):
+    """The three decks side by side, each one ngspice thread in a folder of its own."""
+    runs = {"timing": (TIMING_DECK, "model_timing.dat"), "row": (ROW_DECK, "model_row.dat"),
+            "word": (WORD_DECK, word.DATA)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {}
+        for name, (deck, data) in runs.items():
+            place = os.path.join(folder, name)
+            os.makedirs(place, exist_ok=True)
+            futures[name] = pool.submit(simulate, deck, place, header, netlist, data)
+        return {name: future.result() for name, future in futures.items()}
+
+
 def characterise(folder, header, netlist):
-    terms = timing_terms(simulate(TIMING_DECK, folder, header, netlist, "model_timing.dat"))
-    row = row_terms(simulate(ROW_DECK, folder, header, netlist, "model_row.dat"))
+    runs = simulate_all(folder, header, netlist)
+    terms = timing_terms(runs["timing"])
+    row = row_terms(runs["row"])
     segment = row.pop("segment")
     terms.update(row)
     unfitted = set(model_parameters()) - {name.upper() for name in terms} - INPUT_WINDOW
@@ -385,8 +400,7 @@ def characterise(folder, header, netlist):
     searches, energies = run_model(folder)
     model_ns, errors = model_delay(searches)
 
-    simulate(WORD_DECK, folder, header, netlist, word.DATA)
-    result, missing = word.figures(waves.load(os.path.join(folder, word.DATA)))
+    result, missing = word.figures(runs["word"])
     if missing or "match_delay_ns" not in result:
         raise ModelError(f"FML of the word never crosses VDD/2 in {', '.join(missing)}")
     word_ns = result["match_delay_ns"]
