@@ -149,7 +149,7 @@ Characteristics
 ---------------
 
 The figures are from one run of ``signoff run`` on each configuration
-(the run of .ci/run on a clean clone of commit 45631a6, with an empty HOME). The match-line rows, function and mismatch run on the drawn
+(the run of .ci/run on a clean clone of commit 57e65e2, with an empty HOME). The match-line rows, function and mismatch run on the drawn
 word row as Magic extracts it (capacitance only), with the rest of the macro
 as its schematic and estimated wire loads. The model's rows run the timed
 model against the same extracted row. Corners: tt is typical at 1.2 V and
@@ -235,11 +235,11 @@ pMOS at 1.08 V and -40 C, fs_hot is fast nMOS and slow pMOS at 1.32 V and
      - extracted row, rest of the macro schematic
    * - model match delay against transistors (%)
      - at most 15
-     - 0.82
-     - 0.56
-     - 0.39
-     - 0.65
-     - 0.79
+     - 0.92
+     - 0.47
+     - 0.52
+     - 0.59
+     - 1.34
      - model against extracted row
    * - self-test controller testbench, failed checks
      - 0
@@ -325,11 +325,11 @@ The project adds rows of its own, with the same sources.
      -
    * - match delay of the timed model (ns)
      - at most 2.5
-     - 1.107
-     - 2.216
-     - 0.752
-     - 1.646
-     - 0.918
+     - 1.108
+     - 2.214
+     - 0.753
+     - 1.645
+     - 0.923
 
 
 The power row is not met. Its three recorded attempts and the split by
@@ -359,20 +359,20 @@ with new data.
      - energy a search, all words missed (pJ)
      - energy a write (pJ)
    * - tt
-     - 4.23
-     - 1.66
+     - 4.25
+     - 1.58
    * - ss_cold
-     - 3.45
-     - 1.33
+     - 3.44
+     - 1.24
    * - ff_hot
-     - 5.34
-     - 2.18
+     - 5.35
+     - 2.03
    * - sf_cold
-     - 3.45
-     - 1.36
+     - 3.44
+     - 1.29
    * - fs_hot
-     - 5.21
-     - 2.01
+     - 5.24
+     - 1.95
 
 
 The model's all-miss search energy at tt is about 8% below the array

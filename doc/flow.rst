@@ -59,7 +59,7 @@ against the falling edge before.
    * - macro_rst_n, we, se, addr, din (to the macro)
      - valid 0.5 ns before CLK falls and held 0.3 ns after it (output delay against the falling edge, 0.5 ns maximum, -0.3 ns minimum)
    * - match (from the macro)
-     - valid from at most 2.5 ns after CLK rises until at least 0.3 ns after the next rising edge (input delay, 2.5 ns maximum, 0.3 ns minimum); the model bench gives 1.75 ns at ss_cold and 1.06 ns at tt
+     - valid from at most 2.5 ns after CLK rises until at least 0.3 ns after the next rising edge (input delay, 2.5 ns maximum, 0.3 ns minimum); the model bench gives 1.75 ns at ss_cold and 1.07 ns at tt
    * - rst_n, start
      - input delay of 2 ns maximum, 0 minimum
    * - done, fail, fail_element, fail_word, fail_key

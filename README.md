@@ -42,7 +42,7 @@ every word and array run simulates the row as Magic extracts it
 wire loads. The timed model takes its delays and energy from block
 simulations at the same corner and is compared with the extracted word. The
 figures below are read from the run folders of a run of `.ci/run` on a clean
-clone of commit 45631a6 with an empty HOME, whose circuits, benches, model,
+clone of commit 57e65e2 with an empty HOME, whose circuits, benches, model,
 logic and measurement code are those of this commit. A row marked open stands
 in `signoff/pending`.
 
@@ -55,17 +55,17 @@ in `signoff/pending`.
 | array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
 | mismatch run of the word, 50 samples | 0 errors, FML at least 0.6 VDD | | 0 errors, lowest FML 0.995 VDD | 0 errors, lowest FML 0.995 VDD | | | extracted row | met |
 | supply power, all-miss, key alternating (uW) | at most 400 at tt | 459.8 | | | | | extracted row | not met, open |
-| model match delay against transistors (%) | at most 15 | 0.82 | 0.56 | 0.39 | 0.65 | 0.79 | model against extracted row | met |
+| model match delay against transistors (%) | at most 15 | 0.92 | 0.47 | 0.52 | 0.59 | 1.34 | model against extracted row | met |
 | self-test testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | model and controller RTL | met |
 | self-test controller worst slack (ns), violations | at least 0, 0 | 0.155, 0 | | | | | routed layout, stock flow | met |
 | stray word-line pulses, inputs only inside the setup and hold window (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
 | PRE to EVAL gap (ns, project row) | at least 0.1 | 0.158 | 0.279 | 0.108 | 0.192 | 0.138 | extracted row | met |
 | PRE to EVAL interlock (ns, project row) | at most 0.40 at ss_cold | | 0.381 | | | | extracted row | met |
-| model match delay (ns, project row) | at most 2.5 | 1.107 | 2.216 | 0.752 | 1.646 | 0.918 | model | met |
+| model match delay (ns, project row) | at most 2.5 | 1.108 | 2.214 | 0.753 | 1.645 | 0.923 | model | met |
 | stretch: word errors at 0.95 V | 0 | | 0 | | | | extracted row | stretch, met |
 | stretch: match delay (ns) | at most 2.0 at ss_cold | | 2.204 | | | | extracted row | stretch, not met |
 
-The model gives 4.23 pJ a search with every word missing and 1.66 pJ a
+The model gives 4.25 pJ a search with every word missing and 1.58 pJ a
 write at tt. The drawn row passes DRC with zero errors and matches its
 schematic in LVS. It is 113.15 x 3.0 um in the array: sixteen cells of
 5.5 x 3.0 um in four segments, a 2.45 um gap after each segment for its SML
@@ -80,17 +80,17 @@ passive ranges and the three-row tile are recorded in Runs outside CI.
 
 That run ended `SIGNOFF OPEN` for the macro (only the power row open) and
 `SIGNOFF PASS` for the word row, with all four planted faults caught. It
-took 28.0 minutes of wall time on this 8-core machine: 1,649 s and 195.3
-core-minutes for signoff/peatag.toml, 19 s and 1.0 core-minutes for
-signoff/peatag_word.toml. Each array corner took 22.5 to 23.4 minutes on one
-core against its 45-minute limit, each word run about 35 s, each model run
-about 1 minute, the self-test testbenches 18 s and the flow 175 s on 2 cores.
-A second run of `.ci/run` on a clean clone of 38d06c4, whose changes after
-45631a6 are documents, the open list and a make target for the curves, gave
-every figure the same and took 29.2 minutes (1,703 s and 199.1 core-minutes
-for the macro, array corners 22.5 to 23.5 minutes).
-`signoff run --release`, run in the project's own folder on the same
-circuits right after that run, ends `SIGNOFF PASS` for the word row and
+took 28.4 minutes of wall time on this 8-core machine: 1,669 s and 213.2
+core-minutes for signoff/peatag.toml, 23 s and 1.2 core-minutes for
+signoff/peatag_word.toml. Each array corner took 24.0 to 25.4 minutes on one
+core against its 45-minute limit, each model run about 60 s (its three
+decks side by side), the self-test testbenches 18 s and the flow about 3
+minutes on 2 cores. Earlier clean-clone runs took 28.0 minutes (45631a6),
+29.2 minutes (38d06c4) and 30.9 minutes (3130560, whose model testbench ran
+its three decks one after another). Only the model's figures moved
+between those runs, by up to 1%.
+`signoff run --release`, run in the project's own folder on the circuits of
+45631a6 right after its clean-clone run, ends `SIGNOFF PASS` for the word row and
 `SIGNOFF FAIL` for the macro, whose only failed item is the power row
 (459.8 uW at tt, open without an out-of-reach record); the lock check and all
 three of the macro's planted faults pass in it.
