@@ -88,7 +88,8 @@ decks side by side), the self-test testbenches 18 s and the flow about 3
 minutes on 2 cores. Earlier clean-clone runs took 28.0 minutes (45631a6),
 29.2 minutes (38d06c4) and 30.9 minutes (3130560, whose model testbench ran
 its three decks one after another). Only the model's figures moved
-between those runs, by up to 1%.
+between those runs: its delays by up to 0.6% and its write energy by about
+5% (Design notes, Write energy of the model not repeatable).
 `signoff run --release`, run in the project's own folder on the circuits of
 45631a6 right after its clean-clone run, ends `SIGNOFF PASS` for the word row and
 `SIGNOFF FAIL` for the macro, whose only failed item is the power row
