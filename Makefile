@@ -13,7 +13,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
+.PHONY: all deps netlist layout word_schematic word_loads tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
 
 all: netlist layout word_schematic
 
@@ -34,6 +34,15 @@ word_schematic: build/peatag_word.spice
 
 build/peatag_word.spice: $(WORD_LEAVES:%=build/xschem/%.spice) spice/peatag_word.spice
 	cat $^ > $@
+
+# the word bench's fifteen load words, from the extraction of the drawn row
+word_loads: build/word_loads.spice
+
+build/extracted/peatag_word.spice: build/layout/peatag_word.mag build/peatag_word.spice signoff/peatag_word.toml
+	signoff extract signoff/peatag_word.toml peatag_word
+
+build/word_loads.spice: build/extracted/peatag_word.spice benches/word_loads.py spice/peatag.spice spice/peatag_io.spice
+	python3 -m benches.word_loads $< $@
 
 # three rows as stacked in the array, outside CI: DRC, LVS and extraction, then the tile
 # bench at ff_hot
@@ -62,10 +71,10 @@ deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # main job: the whole macro at one corner
-typical: deps netlist layout word_schematic
+typical: deps netlist layout word_schematic word_loads
 	signoff sim $(CONFIG) array --corner $(CORNER) --samples 0
 
-word: netlist layout word_schematic
+word: netlist layout word_schematic word_loads
 	signoff sim $(CONFIG) word --corner $(CORNER) --samples 0
 
 array: typical
@@ -75,7 +84,7 @@ array: typical
 # schematic has no row wiring and misses rows that the drawn row meets, so the sim's verdict is
 # not taken; the probe fails on its own when the run left no data.
 KEEPER_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-keeper: deps netlist layout word_schematic
+keeper: deps netlist layout word_schematic word_loads
 	@for corner in $(KEEPER_CORNERS); do \
 	  signoff sim $(CONFIG) word --corner $$corner --samples 0 --schematic > /dev/null; \
 	  echo "keeper at $$corner:"; \
@@ -94,13 +103,13 @@ bist:
 
 # timed model: block runs, the model in Icarus and the word on transistors at one corner
 .PHONY: model
-model: deps netlist layout word_schematic
+model: deps netlist layout word_schematic word_loads
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 # the crossings that the sign-off corners leave out, outside CI: the word, row and short power
 # benches at all five, the array bench at the first two; the logs go to build/crossings
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
-crossings: deps netlist layout word_schematic
+crossings: deps netlist layout word_schematic word_loads
 	@mkdir -p build/crossings
 	signoff sim $(EXTRA) word --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/word \
 	  | tee build/crossings/word.log
@@ -134,7 +143,7 @@ unit: deps
 
 # every configuration whole, with its wall time and the processor time of all its runs, then the
 # open list
-signoff: netlist layout word_schematic
+signoff: netlist layout word_schematic word_loads
 	@mkdir -p build
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  /usr/bin/time -f "%e %U %S" -o build/time.txt signoff run $$config || status=$$?; \
