@@ -12,9 +12,12 @@ vclk clk_src 0 pulse({vdd} 0 4.95n 100p 100p 4.9n 10n)
 xclk clk clk_src vbench 0 sg13g2_buf_2
 
 * operation controls
-vsearch search_src 0 pwl(0 0 32n 0 32.1n {vdd} 112n {vdd} 112.1n 0)
+* SEARCH gates the capture pulse, so it stays high until the last search's capture has closed.
+vsearch search_src 0 pwl(0 0 32n 0 32.1n {vdd} 114n {vdd} 114.1n 0)
 vwrite write_src 0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
 xsearch search search_src vbench 0 sg13g2_buf_1
+vreset reset_src 0 pwl(0 0 2n 0 2.1n {vdd})
+xreset rst_n reset_src vbench 0 sg13g2_buf_1
 xwrite write write_src vbench 0 sg13g2_buf_1
 
 * timing block, and a word-line driver in place of the decoder
@@ -148,7 +151,28 @@ xword
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + wl pre preb miss vdd 0
 + peatag_word
-xmiss_load match_n miss vdd 0 sg13g2_inv_1 ; stands for the MATCH latch input
+
+* capture latches
+* The critical word's latch is judged, and fifteen more stand for the rest of the latch column on
+* CAPTUREM and CAPTUREMB. The SEARCHQ latch loads CAPTURE and CAPTUREB as in the array.
+xcapture miss capturem capturemb rst_n missq vdd 0 capture_latch
+xmatch match missq vdd vdd 0 sg13g2_nor2b_1 ; MATCH gate of the array, SEARCHQG high
+xcapture1 vdd capturem capturemb rst_n missq1 vdd 0 capture_latch
+xcapture2 vdd capturem capturemb rst_n missq2 vdd 0 capture_latch
+xcapture3 vdd capturem capturemb rst_n missq3 vdd 0 capture_latch
+xcapture4 vdd capturem capturemb rst_n missq4 vdd 0 capture_latch
+xcapture5 vdd capturem capturemb rst_n missq5 vdd 0 capture_latch
+xcapture6 vdd capturem capturemb rst_n missq6 vdd 0 capture_latch
+xcapture7 vdd capturem capturemb rst_n missq7 vdd 0 capture_latch
+xcapture8 vdd capturem capturemb rst_n missq8 vdd 0 capture_latch
+xcapture9 vdd capturem capturemb rst_n missq9 vdd 0 capture_latch
+xcapture10 vdd capturem capturemb rst_n missq10 vdd 0 capture_latch
+xcapture11 vdd capturem capturemb rst_n missq11 vdd 0 capture_latch
+xcapture12 vdd capturem capturemb rst_n missq12 vdd 0 capture_latch
+xcapture13 vdd capturem capturemb rst_n missq13 vdd 0 capture_latch
+xcapture14 vdd capturem capturemb rst_n missq14 vdd 0 capture_latch
+xcapture15 vdd capturem capturemb rst_n missq15 vdd 0 capture_latch
+xsearchq search capture captureb rst_n searchq vdd 0 capture_latch
 
 * column wires, 40 um over the rows and 20 um to the drivers
 cwsl0 sl0 0 10.2f
@@ -216,146 +240,8 @@ cwslb15 slb15 0 10.2f
 cwbl15 bl15 0 10.2f
 cwblb15 blb15 0 10.2f
 
-* the other 15 words on each search line: one transmission gate, assumed on so the
-* line also charges that word's X node and share-transistor gate
-.param share_w=0.35u ; M in cam_cell
-xlsl0n sl0 vdd x_sl0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl0p sl0 0 x_sl0 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl0m 0 x_sl0 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb0n slb0 vdd x_slb0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb0p slb0 0 x_slb0 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb0m 0 x_slb0 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl1n sl1 vdd x_sl1 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl1p sl1 0 x_sl1 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl1m 0 x_sl1 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb1n slb1 vdd x_slb1 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb1p slb1 0 x_slb1 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb1m 0 x_slb1 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl2n sl2 vdd x_sl2 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl2p sl2 0 x_sl2 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl2m 0 x_sl2 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb2n slb2 vdd x_slb2 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb2p slb2 0 x_slb2 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb2m 0 x_slb2 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl3n sl3 vdd x_sl3 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl3p sl3 0 x_sl3 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl3m 0 x_sl3 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb3n slb3 vdd x_slb3 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb3p slb3 0 x_slb3 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb3m 0 x_slb3 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl4n sl4 vdd x_sl4 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl4p sl4 0 x_sl4 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl4m 0 x_sl4 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb4n slb4 vdd x_slb4 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb4p slb4 0 x_slb4 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb4m 0 x_slb4 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl5n sl5 vdd x_sl5 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl5p sl5 0 x_sl5 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl5m 0 x_sl5 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb5n slb5 vdd x_slb5 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb5p slb5 0 x_slb5 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb5m 0 x_slb5 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl6n sl6 vdd x_sl6 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl6p sl6 0 x_sl6 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl6m 0 x_sl6 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb6n slb6 vdd x_slb6 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb6p slb6 0 x_slb6 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb6m 0 x_slb6 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl7n sl7 vdd x_sl7 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl7p sl7 0 x_sl7 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl7m 0 x_sl7 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb7n slb7 vdd x_slb7 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb7p slb7 0 x_slb7 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb7m 0 x_slb7 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl8n sl8 vdd x_sl8 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl8p sl8 0 x_sl8 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl8m 0 x_sl8 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb8n slb8 vdd x_slb8 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb8p slb8 0 x_slb8 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb8m 0 x_slb8 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl9n sl9 vdd x_sl9 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl9p sl9 0 x_sl9 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl9m 0 x_sl9 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb9n slb9 vdd x_slb9 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb9p slb9 0 x_slb9 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb9m 0 x_slb9 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl10n sl10 vdd x_sl10 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl10p sl10 0 x_sl10 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl10m 0 x_sl10 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb10n slb10 vdd x_slb10 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb10p slb10 0 x_slb10 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb10m 0 x_slb10 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl11n sl11 vdd x_sl11 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl11p sl11 0 x_sl11 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl11m 0 x_sl11 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb11n slb11 vdd x_slb11 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb11p slb11 0 x_slb11 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb11m 0 x_slb11 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl12n sl12 vdd x_sl12 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl12p sl12 0 x_sl12 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl12m 0 x_sl12 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb12n slb12 vdd x_slb12 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb12p slb12 0 x_slb12 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb12m 0 x_slb12 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl13n sl13 vdd x_sl13 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl13p sl13 0 x_sl13 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl13m 0 x_sl13 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb13n slb13 vdd x_slb13 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb13p slb13 0 x_slb13 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb13m 0 x_slb13 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl14n sl14 vdd x_sl14 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl14p sl14 0 x_sl14 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl14m 0 x_sl14 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb14n slb14 vdd x_slb14 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb14p slb14 0 x_slb14 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb14m 0 x_slb14 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl15n sl15 vdd x_sl15 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl15p sl15 0 x_sl15 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl15m 0 x_sl15 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb15n slb15 vdd x_slb15 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb15p slb15 0 x_slb15 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb15m 0 x_slb15 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-
-* the other 15 words on each bitline: one access nMOS, word line low
-xlbl0 bl0 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb0 blb0 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl1 bl1 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb1 blb1 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl2 bl2 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb2 blb2 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl3 bl3 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb3 blb3 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl4 bl4 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb4 blb4 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl5 bl5 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb5 blb5 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl6 bl6 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb6 blb6 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl7 bl7 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb7 blb7 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl8 bl8 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb8 blb8 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl9 bl9 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb9 blb9 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl10 bl10 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb10 blb10 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl11 bl11 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb11 blb11 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl12 bl12 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb12 blb12 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl13 bl13 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb13 blb13 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl14 bl14 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb14 blb14 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl15 bl15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb15 blb15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-
-* the other 15 words on PRE and PREB: four SML resets, two precharge pMOS and the wire
-xlpre 0 pre 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=60
-xlpreb_mml vdd preb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=15
-xlpreb_fml vdd preb vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 m=15
-cwpre pre 0 47f ; 15 words of four 3 um runs through the segment gaps, 2.0 fF each, and the 100 um feed below the array, 17 fF
-cwpreb preb 0 32f ; 130 um from the timing block to the row ends, and 15 stubs
+* the other fifteen words of the column, and the array's wires on the control lines
+.include build/word_loads.spice
 
 * the slow corners find no operating point, so the run starts from rest with the
 * cells holding the complement; a search can then only pass if the write of the
@@ -370,8 +256,8 @@ cwpreb preb 0 32f ; 130 um from the timing block to the row ends, and 15 stubs
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(vdd)
-tran 20p 113n 0 200p uic
-wrdata word.dat v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(vdd)
+save v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(capturem) v(missq) v(vdd)
+tran 20p 116n 0 200p uic
+wrdata word.dat v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(capturem) v(missq) v(vdd)
 .endc
 .end

@@ -17,8 +17,12 @@ CASES = [
     ("all_bits", True),
 ]
 
-# MISS is read this long before PRE rises, as the capture latch would
-SAMPLE_LEAD = 0.1e-9
+# the capture latch's output is judged from this long after CAPTUREM falls until it rises again
+SETTLE = 0.1e-9
+# The refill swing is read until PREB falls through this level after the window. The MML precharge
+# then has at least 0.8 VDD on its gate, above its threshold at every corner, so the MML is
+# already refilling and the droop's lowest point, PREB's own coupling included, lies before.
+PREB_REFILL = 0.2
 
 # interlock levels, as fractions of VDD: PRE off at the SML resets, PREB off at the precharge
 # devices, and the search lines starting to move
@@ -77,6 +81,47 @@ def interlock(data, vdd, windows_found):
     return max(delays), min(gaps)
 
 
+def captures(data, half, windows_found):
+    """CAPTUREM falling after each window's PRE falling, and the end of the time that the latch holds it."""
+    closes = []
+    opens = []
+    for index, (fall, rise) in enumerate(windows_found):
+        following = windows_found[index + 1][0] if index + 1 < len(windows_found) else data.time[-1]
+        opened = data.crossing("v(capturem)", half, "rise", after=fall, before=following)
+        closed = None if opened is None else data.crossing("v(capturem)", half, "fall", after=opened, before=following)
+        if closed is None:
+            raise MeasureError(f"no capture pulse after the window from {fall * 1e9:.2f} ns")
+        opens.append(opened)
+        closes.append(closed)
+    ends = opens[1:] + [data.time[-1]]
+    if not ends[-1] > closes[-1] + SETTLE:
+        raise MeasureError("the data ends with the last capture")
+    return list(zip(closes, ends))
+
+
+def held(data, half, close, end):
+    """The latch's verdict over the time it holds a search, None where Q crosses VDD/2 inside it."""
+    low = data.minimum("v(missq)", close + SETTLE, end)
+    high = data.maximum("v(missq)", close + SETTLE, end)
+    if low > half:
+        return True
+    if high < half:
+        return False
+    return None
+
+
+def refilled(data, vdd, windows_found):
+    """Largest MML droop of each window, from PRE falling until PREB falls through PREB_REFILL."""
+    droops = []
+    for index, (fall, rise) in enumerate(windows_found):
+        following = windows_found[index + 1][0] if index + 1 < len(windows_found) else data.time[-1]
+        precharge = data.crossing("v(preb)", PREB_REFILL * vdd, "fall", after=rise, before=following)
+        if precharge is None:
+            raise MeasureError(f"PREB does not fall after the window from {fall * 1e9:.2f} ns")
+        droops.append((vdd - data.minimum("v(xword.mml)", fall, precharge)) / vdd)
+    return droops
+
+
 def figures(data):
     vdd = data.minimum("v(vdd)", data.time[0], data.time[-1])
     if not vdd > 0.5:
@@ -87,10 +132,11 @@ def figures(data):
     droops = {}
     errors = 0
     found = windows(data, half)
-    for (name, miss), (fall, rise) in zip(CASES, found):
-        missed = data.at("v(miss)", rise - SAMPLE_LEAD) > half
-        errors += missed != miss
-        droops[name] = (vdd - data.minimum("v(xword.mml)", fall, rise)) / vdd
+    holds = captures(data, half, found)
+    swings = refilled(data, vdd, found)
+    for (name, miss), (fall, rise), (close, end), swing in zip(CASES, found, holds, swings):
+        errors += held(data, half, close, end) != miss
+        droops[name] = swing
         if miss:
             crossing = data.crossing("v(xword.fml)", half, "fall", after=fall, before=rise)
             delays[name] = None if crossing is None else crossing - fall

@@ -30,12 +30,14 @@ def test_known_delays_and_levels():
     assert result["delay_two_sml_ns"] == pytest.approx(0.7, abs=0.005)
     assert result["delay_four_sml_ns"] == pytest.approx(1.5, abs=0.005)
     assert result["delay_all_bits_ns"] == pytest.approx(0.5, abs=0.005)
-    assert result["refill_swing_frac"] == pytest.approx(0.5, abs=0.001)
+    # 0.5 VDD inside the window, 0.58 VDD once PRE has risen, and a dip after PREB has fallen left out
+    assert result["refill_swing_frac"] == pytest.approx(0.58, abs=0.001)
     assert result["fml_match_frac"] == pytest.approx(0.95, abs=0.001)
     assert result["errors"] == 0
 
 
-@pytest.mark.parametrize("name, swing", [("word_rising.dat", 0.55), ("word_falling.dat", 0.55)])
+# 0.55 VDD at worst inside the windows, 0.6 VDD as refilled
+@pytest.mark.parametrize("name, swing", [("word_rising.dat", 0.6), ("word_falling.dat", 0.6)])
 def test_worst_of_in_both_orders(name, swing):
     result, _ = measure(name)
     assert result["match_delay_ns"] == pytest.approx(1.3, abs=0.005)
@@ -48,6 +50,24 @@ def test_a_drooping_match_counts_as_an_error():
     assert result["fml_match_frac"] == pytest.approx(0.3, abs=0.001)
 
 
+def test_errors_follow_the_latch_not_miss():
+    # MISS rises in every missing window, but the latch holds a match for sml2
+    result, missing = measure("word_late_capture.dat")
+    assert missing == []
+    assert result["errors"] == 1
+
+
+def test_a_latch_that_flips_while_holding_counts_as_an_error():
+    result, _ = measure("word_latch_glitch.dat")
+    assert result["errors"] == 1
+
+
+@pytest.mark.parametrize("name", ["word_no_capture.dat", "word_stuck_preb.dat"])
+def test_missing_capture_or_precharge_fails(name):
+    with pytest.raises(word.MeasureError):
+        measure(name)
+
+
 def test_the_post_prints_figures(tmp_path):
     done = run_post(tmp_path, "word_known.dat")
     assert done.returncode == 0, done.stderr
@@ -57,7 +77,8 @@ def test_the_post_prints_figures(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["word_swapped_pre.dat", "word_seven_windows.dat", "word_no_fml.dat",
-                                  "word_garbled.dat", "word_absent.dat"])
+                                  "word_no_latch.dat", "word_no_capture.dat", "word_garbled.dat",
+                                  "word_absent.dat"])
 def test_bad_inputs_fail_the_post(tmp_path, name):
     done = run_post(tmp_path, name)
     assert done.returncode != 0

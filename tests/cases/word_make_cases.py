@@ -10,8 +10,15 @@ import numpy as np
 VDD = 1.2
 EDGE = 0.1e-9
 NAMES = ["time", "v(clk)", "v(pre)", "v(preb)", "v(eval)", "v(xword.mml)", "v(xword.sml0)",
-         "v(xword.sml1)", "v(xword.sml2)", "v(xword.sml3)", "v(xword.fml)", "v(miss)", "v(vdd)"]
+         "v(xword.sml1)", "v(xword.sml2)", "v(xword.sml3)", "v(xword.fml)", "v(miss)", "v(capturem)",
+         "v(missq)", "v(vdd)"]
 CASES = ["match", "sml0", "sml1", "sml2", "sml3", "two_sml", "four_sml", "all_bits"]
+# the capture pulse closes this long before PRE rises, and PREB falls this long after
+CAPTURE_OPEN = 0.7e-9
+CAPTURE_CLOSE = 0.3e-9
+PREB_LAG = 0.3e-9
+# a dip of the MML after PREB has fallen, which the refill swing must leave out
+LATE_DROOP = 0.9
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 
 
@@ -26,21 +33,35 @@ def steps(start_level, changes):
 
 
 def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8, evals=None, prebs=None,
-              inverted_eval=False):
-    """delays in ns per miss case, droops as a fraction of VDD per case.
+              inverted_eval=False, refills=None, captured=None, glitch=None, no_capture=None, stuck_preb=None):
+    """delays in ns per miss case, droops as a fraction of VDD per case inside the window.
 
     evals and prebs, where given, hold for each window the delay in ns from PRE starting to fall
-    to EVAL and to PREB starting to rise. Otherwise PREB and EVAL are the complement of PRE.
+    to EVAL and to PREB starting to rise. Otherwise PREB rises with PRE falling and EVAL is PREB.
+    PREB falls PREB_LAG after PRE rises, and the MML droops to refills (default the droop) between
+    the two. captured gives the latch's verdict per case (default the expected one), glitch a case
+    whose latch output flips in the middle of its hold, no_capture a case without a capture pulse
+    and stuck_preb a case after which PREB stays high.
     """
-    pre, fml, mml, preb, evaluate = [], [], [], [], []
+    refills = {**droops, **(refills or {})}
+    captured = {**dict(zip(CASES, [name != "match" for name in CASES])), **(captured or {})}
+    pre, fml, mml, preb, evaluate, capture, latch = [], [], [], [], [], [], []
     for index, name in enumerate(CASES[:windows]):
         fall = (5 + 10 * index) * 1e-9
         rise = fall + 5e-9
         pre += [(fall, 0.0), (rise, VDD)]
         if evals is not None:
-            preb += [(fall + prebs[index] * 1e-9, VDD), (rise + 0.3e-9, 0.0)]
             evaluate += [(fall + evals[index] * 1e-9, VDD), (rise - 0.5e-9, 0.0)]
-        mml += [(fall + 0.2e-9, VDD * (1 - droops.get(name, 0.0))), (rise + 0.5e-9, VDD)]
+        preb += [(fall + (prebs[index] * 1e-9 if prebs else 0.0), VDD)]
+        if name != stuck_preb:
+            preb += [(rise + PREB_LAG, 0.0)]
+        mml += [(fall + 0.2e-9, VDD * (1 - droops.get(name, 0.0))), (rise + EDGE, VDD * (1 - refills.get(name, 0.0))),
+                (rise + PREB_LAG + 0.3e-9, VDD), (rise + 1.0e-9, VDD * (1 - LATE_DROOP)), (rise + 1.5e-9, VDD)]
+        if name != no_capture:
+            capture += [(rise - CAPTURE_OPEN, VDD), (rise - CAPTURE_CLOSE, 0.0)]
+        latch += [(rise - CAPTURE_OPEN + 0.1e-9, VDD if captured[name] else 0.0)]
+        if name == glitch:
+            latch += [(rise + 2e-9, 0.0 if captured[name] else VDD)]
         if name == "match":
             fml += [(fall + 4e-9, VDD * match_floor), (rise, VDD)]
         else:
@@ -49,12 +70,14 @@ def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8, e
     stop = (10 * windows + 8) * 1e-9
     signals = {
         "v(pre)": steps(VDD, pre),
+        "v(preb)": steps(0.0, preb),
         "v(xword.mml)": steps(VDD, mml),
         "v(xword.fml)": steps(VDD, fml),
+        "v(capturem)": steps(0.0, capture),
+        "v(missq)": steps(0.0, latch),
         "v(vdd)": [(0.0, VDD)],
     }
     if evals is not None:
-        signals["v(preb)"] = steps(0.0, preb)
         signals["v(eval)"] = steps(0.0, evaluate)
         if inverted_eval:
             signals["v(eval)"] = [(time, VDD - level) for time, level in signals["v(eval)"]]
@@ -70,7 +93,6 @@ def waveforms(delays, droops, match_floor=0.95, inverted_pre=False, windows=8, e
 
     columns = {name: sample(points) for name, points in signals.items()}
     if evals is None:
-        columns["v(preb)"] = VDD - columns["v(pre)"]
         columns["v(eval)"] = columns["v(preb)"]
     columns["v(clk)"] = columns["v(pre)"]
     columns["v(miss)"] = VDD - columns["v(xword.fml)"]
@@ -90,21 +112,30 @@ def write(name, columns, names=NAMES):
 OTHERS = {"two_sml": 0.7, "four_sml": 1.5, "all_bits": 0.5}
 KNOWN = {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS}
 DROOPS = {"four_sml": 0.5, "all_bits": 0.25}
+# the MML falls further between PRE rising and PREB falling
+REFILLS = {"four_sml": 0.58, "all_bits": 0.3}
 
 if __name__ == "__main__":
     write("word_known.dat", waveforms(
         {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
-        {"four_sml": 0.5, "all_bits": 0.25}))
+        {"four_sml": 0.5, "all_bits": 0.25}, refills=REFILLS))
     write("word_rising.dat", waveforms(
         {"sml0": 0.6, "sml1": 0.7, "sml2": 0.8, "sml3": 1.3, **OTHERS},
-        {"four_sml": 0.3, "all_bits": 0.55}))
+        {"four_sml": 0.3, "all_bits": 0.55}, refills={"four_sml": 0.35, "all_bits": 0.6}))
     write("word_falling.dat", waveforms(
         {"sml0": 1.3, "sml1": 0.8, "sml2": 0.7, "sml3": 0.6, **OTHERS},
-        {"four_sml": 0.55, "all_bits": 0.3}))
-    # a full match that droops below VDD/2 reads as a miss
+        {"four_sml": 0.55, "all_bits": 0.3}, refills={"four_sml": 0.6, "all_bits": 0.35}))
+    # a full match that droops below VDD/2 reads as a miss, and the latch holds it
     write("word_false_miss.dat", waveforms(
         {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
-        {"four_sml": 0.5, "all_bits": 0.25}, match_floor=0.3))
+        {"four_sml": 0.5, "all_bits": 0.25}, match_floor=0.3, captured={"match": True}))
+    # FML falls in time but the latch holds a match for sml2, as a capture that closed early would
+    write("word_late_capture.dat", waveforms(KNOWN, DROOPS, captured={"sml2": False}))
+    # the latch output flips back while it holds sml1
+    write("word_latch_glitch.dat", waveforms(KNOWN, DROOPS, glitch="sml1"))
+    write("word_no_capture.dat", waveforms(KNOWN, DROOPS, no_capture="sml3"))
+    write("word_stuck_preb.dat", waveforms(KNOWN, DROOPS, stuck_preb="two_sml"))
+    write("word_no_latch.dat", waveforms(KNOWN, DROOPS), [name for name in NAMES if name != "v(missq)"])
     write("word_swapped_pre.dat", waveforms(
         {"sml0": 0.8, "sml1": 1.1, "sml2": 0.9, "sml3": 1.0, **OTHERS},
         {"four_sml": 0.5, "all_bits": 0.25}, inverted_pre=True))
