@@ -174,6 +174,13 @@ xcapture14 vdd capturem capturemb rst_n missq14 vdd 0 capture_latch
 xcapture15 vdd capturem capturemb rst_n missq15 vdd 0 capture_latch
 xsearchq search capture captureb rst_n searchq vdd 0 capture_latch
 
+* capture wires as in the array: 100 um to the latch column and 38 um along it, and 10 um to
+* the SEARCHQ latch
+cwcapturem capturem 0 23.5f
+cwcapturemb capturemb 0 23.5f
+cwcapture capture 0 1.7f
+cwcaptureb captureb 0 1.7f
+
 * column wires, 40 um over the rows and 20 um to the drivers
 cwsl0 sl0 0 10.2f
 cwslb0 slb0 0 10.2f

@@ -10,9 +10,9 @@ from pathlib import Path
 
 EXTRACTED = "build/extracted/peatag_word.spice"
 OUTPUT = "build/word_loads.spice"
-# files of the array whose wires on the control lines the bench copies
+# the array's netlists, whose wires on the row's control lines the benches copy
 ARRAY = ("spice/peatag.spice", "spice/peatag_io.spice")
-ARRAY_NETS = ("pre", "preb", "eval", "capture", "captureb", "capturem", "capturemb")
+ARRAY_NETS = ("pre", "preb", "eval")
 ORIGIN = "python3 -m benches.word_loads"
 
 CELL = "peatag_word"

@@ -50,15 +50,14 @@ def test_known_sums():
     assert capacitors(generate())["pre"] == pytest.approx(15e-15, rel=1e-3)
 
 
-def test_array_wires_are_summed_over_files():
+def test_array_wires_on_the_control_lines():
     text = generate()
     wires = {line.split()[1]: word_loads.number(line.split()[3])
              for line in text.splitlines() if line.startswith("cwire_")}
     assert wires["pre"] == pytest.approx(17e-15)
     assert wires["preb"] == pytest.approx(22.1e-15)
     assert wires["eval"] == pytest.approx(17e-15)
-    assert wires["capturem"] == pytest.approx(23.5e-15)
-    assert wires["capturemb"] == pytest.approx(23.5e-15)
+    assert set(wires) == {"pre", "preb", "eval"}
 
 
 def test_every_device_of_the_shared_lines_stands_for_fifteen():
