@@ -4,9 +4,10 @@ Peatag model bench: the drawn word row with its search-line and bitline drivers
 .include cells.spice
 
 * Each block group has its own supply. The four columns whose bit is missed in the one-miss
-* searches carry the search-line load of the word bench (the fifteen other words mismatching, so
-* each line also charges their compare nodes). The other twelve carry fifteen matching words, and
-* their drivers' supply gives the line energy of a match and of a drawn mismatched cell.
+* searches carry the word bench's loads, in which the fifteen other words mismatch on the same
+* line, so each line also charges their compare nodes. The other twelve carry the same loads but
+* match in those searches, and their drivers' supply gives the line energy of a match and of a
+* drawn mismatched cell.
 vword vdd_word 0 {vdd}
 vslc vdd_slc 0 {vdd}
 vsl vdd_sl 0 {vdd}
@@ -112,8 +113,7 @@ xword
 + peatag_word
 xmiss_load match_n miss vbench 0 sg13g2_inv_1 ; stands for the MATCH latch input
 
-* control wires, as in the macro
-ceval eval 0 17f
+* WEN wire, as in the macro
 cwen wen 0 17f
 
 * column wires, 40 um over the rows and 20 um to the drivers
@@ -182,146 +182,10 @@ cwslb15 slb15 0 10.2f
 cwbl15 bl15 0 10.2f
 cwblb15 blb15 0 10.2f
 
-* the other 15 words on each search line, one transmission gate with its compare node and share
-* gate; on in the four columns of the one-miss searches and off in the others
-.param share_w=0.35u ; M in cam_cell
-xlsl0n sl0 vbench x_sl0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl0p sl0 0 x_sl0 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl0m 0 x_sl0 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb0n slb0 vbench x_slb0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb0p slb0 0 x_slb0 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb0m 0 x_slb0 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl1n sl1 0 x_sl1 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl1p sl1 vbench x_sl1 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl1m 0 x_sl1 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb1n slb1 0 x_slb1 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb1p slb1 vbench x_slb1 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb1m 0 x_slb1 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl2n sl2 0 x_sl2 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl2p sl2 vbench x_sl2 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl2m 0 x_sl2 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb2n slb2 0 x_slb2 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb2p slb2 vbench x_slb2 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb2m 0 x_slb2 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl3n sl3 0 x_sl3 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl3p sl3 vbench x_sl3 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl3m 0 x_sl3 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb3n slb3 0 x_slb3 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb3p slb3 vbench x_slb3 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb3m 0 x_slb3 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl4n sl4 vbench x_sl4 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl4p sl4 0 x_sl4 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl4m 0 x_sl4 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb4n slb4 vbench x_slb4 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb4p slb4 0 x_slb4 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb4m 0 x_slb4 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl5n sl5 0 x_sl5 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl5p sl5 vbench x_sl5 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl5m 0 x_sl5 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb5n slb5 0 x_slb5 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb5p slb5 vbench x_slb5 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb5m 0 x_slb5 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl6n sl6 0 x_sl6 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl6p sl6 vbench x_sl6 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl6m 0 x_sl6 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb6n slb6 0 x_slb6 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb6p slb6 vbench x_slb6 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb6m 0 x_slb6 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl7n sl7 0 x_sl7 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl7p sl7 vbench x_sl7 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl7m 0 x_sl7 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb7n slb7 0 x_slb7 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb7p slb7 vbench x_slb7 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb7m 0 x_slb7 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl8n sl8 vbench x_sl8 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl8p sl8 0 x_sl8 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl8m 0 x_sl8 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb8n slb8 vbench x_slb8 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb8p slb8 0 x_slb8 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb8m 0 x_slb8 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl9n sl9 0 x_sl9 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl9p sl9 vbench x_sl9 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl9m 0 x_sl9 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb9n slb9 0 x_slb9 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb9p slb9 vbench x_slb9 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb9m 0 x_slb9 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl10n sl10 0 x_sl10 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl10p sl10 vbench x_sl10 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl10m 0 x_sl10 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb10n slb10 0 x_slb10 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb10p slb10 vbench x_slb10 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb10m 0 x_slb10 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl11n sl11 0 x_sl11 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl11p sl11 vbench x_sl11 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl11m 0 x_sl11 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb11n slb11 0 x_slb11 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb11p slb11 vbench x_slb11 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb11m 0 x_slb11 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl12n sl12 vbench x_sl12 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl12p sl12 0 x_sl12 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl12m 0 x_sl12 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb12n slb12 vbench x_slb12 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb12p slb12 0 x_slb12 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb12m 0 x_slb12 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl13n sl13 0 x_sl13 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl13p sl13 vbench x_sl13 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl13m 0 x_sl13 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb13n slb13 0 x_slb13 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb13p slb13 vbench x_slb13 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb13m 0 x_slb13 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl14n sl14 0 x_sl14 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl14p sl14 vbench x_sl14 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl14m 0 x_sl14 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb14n slb14 0 x_slb14 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb14p slb14 vbench x_slb14 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb14m 0 x_slb14 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlsl15n sl15 0 x_sl15 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlsl15p sl15 vbench x_sl15 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlsl15m 0 x_sl15 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-xlslb15n slb15 0 x_slb15 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlslb15p slb15 vbench x_slb15 vbench sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15
-xlslb15m 0 x_slb15 0 0 sg13_lv_nmos w={share_w} l=0.5u ng=1 m=15
-
-* the other 15 words on each bitline: one access nMOS, word line low
-xlbl0 bl0 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb0 blb0 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl1 bl1 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb1 blb1 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl2 bl2 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb2 blb2 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl3 bl3 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb3 blb3 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl4 bl4 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb4 blb4 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl5 bl5 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb5 blb5 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl6 bl6 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb6 blb6 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl7 bl7 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb7 blb7 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl8 bl8 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb8 blb8 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl9 bl9 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb9 blb9 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl10 bl10 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb10 blb10 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl11 bl11 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb11 blb11 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl12 bl12 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb12 blb12 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl13 bl13 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb13 blb13 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl14 bl14 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb14 blb14 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlbl15 bl15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-xlblb15 blb15 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15
-
-* the other 15 words on PRE and PREB: four SML resets, two precharge pMOS and the wire
-xlpre 0 pre 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=60
-xlpreb_mml vbench preb vbench vbench sg13_lv_pmos w=1.0u l=0.13u ng=1 m=15
-xlpreb_fml vbench preb vbench vbench sg13_lv_pmos w=0.40u l=0.13u ng=1 m=15
-cwpre pre 0 47f
-cwpreb preb 0 32f
+* the other fifteen words of the column, and the array's wires on PRE, PREB and EVAL; their
+* tie-offs sit on a rail of their own
+vloads vdd 0 {vdd}
+.include build/word_loads.spice
 
 * the run starts from rest with the cells holding the complement, which the first write flips
 .ic v(xword.xcell0_d)=0 v(xword.xcell0_db)={vdd} v(xword.xcell1_d)=0 v(xword.xcell1_db)={vdd} v(xword.xcell2_d)={vdd} v(xword.xcell2_db)=0 v(xword.xcell3_d)={vdd} v(xword.xcell3_db)=0

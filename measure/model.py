@@ -45,8 +45,9 @@ ROW_MATCH = 3
 ROW_ONE_MISS = (4, 5, 6, 7)
 ROW_ALL_BITS = 8
 # The twelve columns on their own driver supply have no mismatched cell except in the all-bits
-# search.
+# search, where the drawn row and the fifteen load words of each column all mismatch.
 LINE_COLUMNS = 12
+COLUMN_WORDS = 16
 EVALUATE = 5e-9
 
 NGSPICE_MINUTES = 20
@@ -191,7 +192,7 @@ def row_terms(data):
     terms["e_word_match"] = drawn(["i(vword)"], ROW_MATCH)
 
     lines = [(0, drawn(["i(vsl)"], cycle)) for cycle in (ROW_MATCH, *ROW_ONE_MISS)]
-    lines.append((LINE_COLUMNS, drawn(["i(vsl)"], ROW_ALL_BITS)))
+    lines.append((LINE_COLUMNS * COLUMN_WORDS, drawn(["i(vsl)"], ROW_ALL_BITS)))
     base, terms["e_cell"] = fit_line(lines)
     terms["e_line"] = base / LINE_COLUMNS
 
