@@ -417,6 +417,38 @@ once a search. The model's search energy is therefore about 8% low. Lines
 loaded by sixteen drawn rows would settle it, at the cost of a much longer row
 deck.
 
+The row deck now carries the word testbench's generated loads, the fifteen
+other words of each column with their extracted wiring, so a line of the
+all-bits search has sixteen mismatched cells and the fit divides its slope by
+sixteen. At tt (``make model CORNER=tt`` on commit e2173b5)
+the line energy rose from 43.1 to 67.7 fJ, a mismatched cell from 4.3 to
+7.1 fJ and the write from 0.64 to 0.96 pJ, and the all-miss search energy
+from 4.25 to 5.42 pJ against the array testbench's 4.60 pJ. A load word's
+share gate has its channel on ground and its coupling between X and its own
+search line is counted on both nets, so a load cell is heavier than a drawn
+one and the model now reads high. The model's match delay is 1.288 ns against
+the word testbench's 1.284 ns (0.3%).
+
+Word testbench lighter than the array
+-------------------------------------
+
+The word testbench stood in for the other fifteen words of each column with
+one transmission gate and one share gate each, with no X or line wiring, gave
+PRE, PREB and EVAL less load than the array, and read MISS 0.1 ns before PRE
+rose, 0.22 ns after the capture latch closes at ss_cold. It read
+2.204 ns at ss_cold where the worst column gives 2.561 ns, and counted no
+error at 0.95 V where a capture latch holds every one-miss search as a match.
+The load words are now generated from the extraction of the drawn row by
+``make word_loads``, which runs the extraction and then
+``python3 -m benches.word_loads``. Every MOS device of the row on a search
+line, a bitline, PRE or PREB, and every device on a compare node, is repeated
+with m=15 and its terminals tied as the stored pattern and its body rail set
+them, and every extracted capacitor on those nets is lumped to ground. The
+share gates of the load words have their channels on ground, the heaviest
+load that X can see. A load device made with m shares one mismatch draw over
+its fifteen copies. The errors are judged on a capture latch on MISS (Runs
+outside CI, word testbench before the redraw).
+
 Write energy of the model not repeatable
 ----------------------------------------
 

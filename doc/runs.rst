@@ -2,9 +2,10 @@ Runs outside CI
 ===============
 
 These runs are too long or too special for every landing. Each is a make
-target, and its result is recorded here with the circuits it ran on. All of
-them ran on the circuits of commit 036f55b, which the later commits change
-only in documents, make targets and the open list.
+target or a single ``signoff sim`` point, and its result is recorded here with
+the circuits it ran on. The crossings, the tile and the keeper runs ran on the
+circuits of commit 036f55b, which the later commits change only in documents,
+make targets and the open list.
 
 Crossings
 ---------
@@ -140,3 +141,90 @@ The plan allows 5%. The same probe on the schematic with the plan's wire
 estimates gave 7.9 to 12.7%, and no stack of 0.15 um wide devices got under
 8% (design note on the keeper charge). The open item ``keeper_charge`` stands
 until the keeper's channel charge is kept off the falling MML.
+
+Word testbench before the redraw
+--------------------------------
+
+The word testbench loads the critical word as the array does. The fifteen
+other words of its column come from the extraction of the drawn row
+(``make word_loads``), each holding the critical word's pattern so that every
+miss is a miss of all fifteen on the same rising line. PRE, PREB and EVAL
+carry the array's loads and wires, and errors are judged on a capture latch
+clocked by the timing block, with fifteen more latches on CAPTUREM and
+CAPTUREMB. The refill swing is read from PRE falling until PREB falls through
+0.2 VDD after the window. The table compares it with the testbench it
+replaces, both on the circuits and the extracted row of commit 92e20c3 (the
+new testbench as of commit c6c4b20), one point of ``signoff sim signoff/peatag.toml
+word --samples 0 -j 1`` each. It is the baseline against which the redrawn row
+is judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, 1.08 V, old
+     - ss_cold, 1.08 V, new
+     - tt, old
+     - tt, new
+   * - match delay, one miss in SML0 to SML3 (ns)
+     - 2.199, 2.197, 2.204, 2.197
+     - 2.556, 2.525, 2.561, 2.524
+     - 1.098, 1.096, 1.096, 1.097
+     - 1.284, 1.265, 1.284, 1.265
+   * - match delay, worst (ns)
+     - 2.204
+     - 2.561
+     - 1.098
+     - 1.284
+   * - interlock delay, PRE to EVAL (ns)
+     - 0.381
+     - 0.394
+     - 0.245
+     - 0.253
+   * - interlock gap (ns)
+     - 0.279
+     - 0.279
+     - 0.158
+     - 0.162
+   * - refill swing (VDD)
+     - 0.477 in the window
+     - 0.535 as refilled (0.462 in the window)
+     - 0.516 in the window
+     - 0.575 as refilled
+   * - matched FML (VDD)
+     - 0.997
+     - 0.996
+     - 0.997
+     - 0.996
+   * - errors
+     - 0 (MISS)
+     - 0 (capture latch)
+     - 0 (MISS)
+     - 0 (capture latch)
+
+The worst column adds 0.36 ns to the ss_cold match delay, which now misses
+the specification's 2.5 ns by 61 ps, and 13 ps to the interlock, which stays
+6 ps inside its 0.40 ns row. The refill swing as refilled is about 0.06 VDD
+above the figure of the old testbench at both corners, and at tt it agrees
+with the 0.58 VDD swing that the array refills. The one-miss searches of SML0
+and SML2 are slower than those of SML1 and SML3 by about 35 ps at ss_cold,
+where the old testbench gave them within 7 ps. Their missed bits hold 1, so
+their rising line is SLB, whose extracted wire is 1.39 fF a row against
+1.01 fF on SL.
+
+At 0.95 V and ss_cold the new testbench counts 4 errors, where the old one
+counted none. In each one-miss search FML crosses VDD/2 4.62 to 4.68 ns after
+PRE falls, MISS has reached only 0.07 V when the capture pulse closes 5.61 ns
+after PRE falls, and the latch holds a match. The searches with two or more
+missed SMLs are captured. The match delay there reads 4.68 ns (4.15 ns on the
+old testbench) and the interlock 0.61 ns. The low-supply row is a stretch row
+of the specification, so this gates nothing.
+
+The row testbench (configuration signoff/peatag_word.toml, commit ab9f90b)
+writes 0xd249, the stored word of the array whose search with the all-miss
+key 0xc35a or its complement mismatches the most cells (11 of 16, with the
+complement), and searches it with both. As refilled it reads 0.581 VDD at tt,
+both searches within 0.4 mV of each other, and 0.546 VDD at ss_cold, where
+the search with 0xc35a (five mismatched cells) is the worse by 8.6 mV. The
+old row testbench read 0.516 VDD at tt inside the window with key 0xb4d2.
+
