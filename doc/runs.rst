@@ -212,6 +212,19 @@ where the old testbench gave them within 7 ps. Their missed bits hold 1, so
 their rising line is SLB, whose extracted wire is 1.39 fF a row against
 1.01 fF on SL.
 
+The generated loads lump every extracted capacitor on a net to ground, so the
+coupling between a load word's X node and the search line that drives it
+through the conducting transmission gate (0.48 fF on SLB, 0.54 fF on SL) is
+counted on both nets, where the two nodes move together. A copy of the load
+file with that coupling left out of both sums read 2.476 ns at ss_cold, 85 ps
+less (hand run, not kept). The testbench keeps the full sums, which are the
+heavier case.
+
+At ff_hot (1.32 V, 85 C) the new testbench reads a match delay of 0.867 ns,
+an interlock of 0.176 ns with a gap of 0.110 ns, a refill swing as refilled
+of 0.592 VDD, a matched FML of 0.996 VDD and no error. The old testbench was
+not run there.
+
 At 0.95 V and ss_cold the new testbench counts 4 errors, where the old one
 counted none. In each one-miss search FML crosses VDD/2 4.62 to 4.68 ns after
 PRE falls, MISS has reached only 0.07 V when the capture pulse closes 5.61 ns
@@ -224,7 +237,8 @@ The row testbench (configuration signoff/peatag_word.toml, commit ab9f90b)
 writes 0xd249, the stored word of the array whose search with the all-miss
 key 0xc35a or its complement mismatches the most cells (11 of 16, with the
 complement), and searches it with both. As refilled it reads 0.581 VDD at tt,
-both searches within 0.4 mV of each other, and 0.546 VDD at ss_cold, where
-the search with 0xc35a (five mismatched cells) is the worse by 8.6 mV. The
-old row testbench read 0.516 VDD at tt inside the window with key 0xb4d2.
+both searches within 0.4 mV of each other, 0.546 VDD at ss_cold, where the
+search with 0xc35a (five mismatched cells) is the worse by 8.6 mV, and
+0.602 VDD at ff_hot (``signoff run signoff/peatag_word.toml``, which passed).
+The old row testbench read 0.516 VDD at tt inside the window with key 0xb4d2.
 
