@@ -159,8 +159,9 @@ xword
 xmiss_load match_n miss vdd 0 sg13g2_inv_1 ; stands for the MATCH latch input
 
 * the run starts from rest, so the cells hold whatever the write leaves in them
-* Every figure starts at -1, which a failed measure leaves in place, and the swing is printed only
-* when each window's times and levels were found and both searches missed in all four SMLs.
+* The swing is read from PRE falling until PREB falls through 0.2 VDD, as in the word bench. Every
+* figure starts at -1, which a failed measure leaves in place, and the swing is printed only when
+* each window's times and levels were found and both searches missed in all four SMLs.
 .control
 save v(pre) v(preb) v(miss) v(vdd) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml)
 tran 10p 25n 0 10p uic

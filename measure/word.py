@@ -20,8 +20,8 @@ CASES = [
 # the capture latch's output is judged from this long after CAPTUREM falls until it rises again
 SETTLE = 0.1e-9
 # The refill swing is read until PREB falls through this level after the window. The MML precharge
-# then has at least 0.8 VDD on its gate, above its threshold at every corner, so the MML is
-# already refilling and the droop's lowest point, PREB's own coupling included, lies before.
+# then has 0.8 VDD of gate drive, above its threshold at every corner, so the MML is already
+# refilling and the droop's lowest point, PREB's own coupling included, lies before.
 PREB_REFILL = 0.2
 
 # interlock levels, as fractions of VDD: PRE off at the SML resets, PREB off at the precharge
