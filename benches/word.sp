@@ -247,7 +247,9 @@ cwslb15 slb15 0 10.2f
 cwbl15 bl15 0 10.2f
 cwblb15 blb15 0 10.2f
 
-* the other fifteen words of the column, and the array's wires on the control lines
+* the other fifteen words of the column, and the array's wires on PRE, PREB and EVAL
+* The load words hold the pattern written below (0xa5c3, the generator's PATTERN), so a change of
+* the pattern must be made in both.
 .include build/word_loads.spice
 
 * the slow corners find no operating point, so the run starts from rest with the
