@@ -248,7 +248,7 @@ cwbl15 bl15 0 10.2f
 cwblb15 blb15 0 10.2f
 
 * the other fifteen words of the column, and the array's wires on PRE, PREB and EVAL
-* The load words hold the pattern written below (0xa5c3, the generator's PATTERN), so a change of
+* The load words hold the pattern written above (0xa5c3, the generator's PATTERN), so a change of
 * the pattern must be made in both.
 .include build/word_loads.spice
 
