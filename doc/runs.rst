@@ -220,10 +220,44 @@ file with that coupling left out of both sums read 2.476 ns at ss_cold, 85 ps
 less (hand run, not kept). The testbench keeps the full sums, which are the
 heavier case.
 
-At ff_hot (1.32 V, 85 C) the new testbench reads a match delay of 0.867 ns,
-an interlock of 0.176 ns with a gap of 0.110 ns, a refill swing as refilled
-of 0.592 VDD, a matched FML of 0.996 VDD and no error. The old testbench was
-not run there.
+The new testbench at the other three corners of the sign-off, where the old
+one was not run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - match delay (ns)
+     - interlock delay (ns)
+     - interlock gap (ns)
+     - refill swing as refilled (VDD)
+     - matched FML (VDD)
+     - errors
+   * - ff_hot
+     - 0.867
+     - 0.176
+     - 0.110
+     - 0.592
+     - 0.996
+     - 0
+   * - sf_cold
+     - 1.869
+     - 0.305
+     - 0.201
+     - 0.557
+     - 0.996
+     - 0
+   * - fs_hot
+     - 1.070
+     - 0.219
+     - 0.139
+     - 0.591
+     - 0.996
+     - 0
+
+Only ss_cold misses the 2.5 ns match delay. The refill swing stays under the
+0.65 VDD row at every corner, but at ff_hot and fs_hot it lies within
+0.01 VDD of the third revision's 0.60 VDD budget.
 
 At 0.95 V and ss_cold the new testbench counts 4 errors, where the old one
 counted none. In each one-miss search FML crosses VDD/2 4.62 to 4.68 ns after
