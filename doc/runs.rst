@@ -261,7 +261,7 @@ Only ss_cold misses the 2.5 ns match delay. The refill swing stays under the
 
 At 0.95 V and ss_cold the new testbench counts 4 errors, where the old one
 counted none. In each one-miss search FML crosses VDD/2 4.62 to 4.68 ns after
-PRE falls, MISS has reached only 0.07 V when the capture pulse closes 5.61 ns
+PRE falls, MISS has reached only 0.09 V when the capture pulse closes 5.61 ns
 after PRE falls, and the latch holds a match. The searches with two or more
 missed SMLs are captured. The match delay there reads 4.68 ns (4.15 ns on the
 old testbench) and the interlock 0.61 ns. The low-supply row is a stretch row
@@ -274,5 +274,7 @@ complement), and searches it with both. As refilled it reads 0.581 VDD at tt,
 both searches within 0.4 mV of each other, 0.546 VDD at ss_cold, where the
 search with 0xc35a (five mismatched cells) is the worse by 8.6 mV, and
 0.602 VDD at ff_hot (``signoff run signoff/peatag_word.toml``, which passed).
-The old row testbench read 0.516 VDD at tt inside the window with key 0xb4d2.
+The ff_hot figure meets the 0.65 VDD row and lies 0.002 VDD above the third
+revision's 0.60 VDD budget. The old row testbench read 0.516 VDD at tt inside
+the window with key 0xb4d2.
 
