@@ -13,7 +13,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist layout word_schematic tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
+.PHONY: all deps netlist layout word_schematic word_caps tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
 
 all: netlist layout word_schematic
 
@@ -34,6 +34,11 @@ word_schematic: build/peatag_word.spice
 
 build/peatag_word.spice: $(WORD_LEAVES:%=build/xschem/%.spice) spice/peatag_word.spice
 	cat $^ > $@
+
+# extracted wiring of X, the SMLs, the FML and the MML against the row's budget
+word_caps: layout word_schematic
+	signoff extract signoff/peatag_word.toml peatag_word
+	python3 scripts/word_caps.py build/extracted/peatag_word.spice
 
 # three rows as stacked in the array, outside CI: DRC, LVS and extraction, then the tile
 # bench at ff_hot
