@@ -7,8 +7,11 @@ set keeper_length 2.0
 
 # row pitch and block widths, um
 set row_height 3.0
-set cell_width 5.5
+set cell_width 6.0
 set gap_width 2.45
+
+# FML pull-down width
+set pull_width 0.8
 
 
 # drawing helpers
@@ -99,25 +102,28 @@ proc column_labels {port} {
 }
 
 # horizontal tracks, centre heights
-set y_x 0.32
-set y_wl 0.73
+set y_x 1.90
+set y_jog_top 1.69
+set y_wl 1.55
 set y_mml 1.14
-set y_sml 1.96
-set y_fml 1.55
+set y_sml 0.32
+set y_fml 2.25
 set y_ndiff 0.95
 set y_pdiff 2.50
 set y_track_a 1.41
 set y_track_b 2.02
 
-# FML runs mid-row on metal4 between MML and SML, with metal4 over both rails to screen it from
-# the FMLs of the rows above and below. It drops to metal2 at 2.50.
+# MML is kept beside WL, which is quiet in a search, and the MIM makes up the rest of C_MML.
+# SML runs on metal4 over the share drains between the VSS rail and MML, and FML on metal5
+# near the VDD rail, each only from its first connection onwards. The rails carry no screen,
+# since the three-row tile holds the matched FML without one. FML drops to metal4 at 2.50 in
+# the row end.
 set y_fml_drop 2.50
+set y_fml_gap_drop 2.25
 
 proc rails {width} {
-    foreach layer {m1 m4} {
-        rect $layer 0 -0.12 $width 0.12
-        rect $layer 0 2.88 $width 3.12
-    }
+    rect m1 0 -0.12 $width 0.12
+    rect m1 0 2.88 $width 3.12
 }
 
 # cam cell
@@ -163,14 +169,14 @@ poly_contact 1.25 $y_track_b
 
 # D: strip node, pMOS drain, track A to the compare gates
 rect m1 0.77 0.87 0.99 2.58
-rect m1 0.77 [expr {$y_track_a - 0.13}] 3.795 [expr {$y_track_a + 0.13}]
+rect m1 0.77 [expr {$y_track_a - 0.13}] 3.18 [expr {$y_track_a + 0.13}]
 
 # DB: strip node and pMOS drain joined on metal2, track B and the bottom track
 via 1 1.93 $y_ndiff
 via 1 1.99 $y_pdiff
 rect m2 1.86 0.30 2.06 2.65
 via 1 1.96 $y_track_b
-rect m1 1.17 [expr {$y_track_b - 0.13}] 3.285 [expr {$y_track_b + 0.13}]
+rect m1 1.17 [expr {$y_track_b - 0.13}] 3.18 [expr {$y_track_b + 0.13}]
 via 1 1.96 0.45
 rect m1 1.81 0.40 3.795 0.56
 
@@ -185,22 +191,22 @@ rect poly 2.12 0.31 2.25 0.70
 poly_contact 0.655 0.45
 rect m1 0.655 0.30 1.03 0.60
 via 1 0.93 0.45
-rect m2 0.83 0.20 1.03 0.92
+rect m2 0.83 0.20 1.03 [expr {$y_wl + 0.15}]
 via 2 0.93 $y_wl
 
 # bitlines
 via 1 0.40 $y_ndiff
 via 1 2.44 $y_ndiff
 
-# compare gates: D on track A for the nMOS at 3.205 and the pMOS at 3.715,
-# DB on track B for the pMOS at 3.205 and under the strip for the nMOS at 3.715
-rect poly 3.14 1.20 3.27 1.41
-poly_contact 3.205 $y_track_a
-rect poly 3.14 [expr {$y_track_b}] 3.27 2.30
-poly_contact 3.205 $y_track_b
-rect poly 3.65 1.61 3.78 2.30
-poly_contact 3.715 1.61
-rect m1 3.635 $y_track_a 3.795 1.76
+# compare gates: D from track A through a poly jog to the nMOS at 3.205 and the pMOS at 3.715,
+# DB on track B for the pMOS at 3.205 and under the strip for the nMOS at 3.715. Both contacts
+# sit left of the gates, so X keeps the metal1 between the strips to itself.
+poly_contact 3.10 $y_track_a
+rect poly 3.14 1.20 3.27 $y_jog_top
+rect poly 3.14 [expr {$y_jog_top - 0.13}] 3.78 $y_jog_top
+rect poly 3.65 [expr {$y_jog_top - 0.13}] 3.78 2.30
+rect poly 3.14 $y_track_b 3.27 2.30
+poly_contact 3.10 $y_track_b
 rect poly 3.65 0.48 3.78 0.70
 rect poly 3.565 0.33 3.865 0.63
 rect pc 3.635 0.40 3.795 0.56
@@ -212,31 +218,24 @@ via 1 2.95 $y_pdiff
 via 1 3.97 $y_ndiff
 via 1 3.97 $y_pdiff
 
-# X: shared contacts, metal2 down to its jog on metal3
-via 1 3.46 $y_ndiff
-via 1 3.46 $y_pdiff
-rect m2 3.36 0.17 3.56 2.65
-via 2 3.46 $y_x
-rect m3 3.31 [expr {$y_x - 0.1}] 5.07 [expr {$y_x + 0.1}]
-via 2 4.92 $y_x
-rect m2 4.82 0.17 5.02 1.70
-
-# share gate pad, then MML and SML stubs
+# X on metal1 alone: from strip to strip, then over to the share gate
+rect m1 3.38 0.80 3.54 2.65
+rect m1 3.38 [expr {$y_x - 0.11}] 5.05 [expr {$y_x + 0.11}]
 rect poly 4.67 1.20 5.17 1.50
-rect pc 4.84 1.27 5.00 1.43
-rect m1 4.84 1.22 5.00 1.60
-via 1 4.92 1.55
+rect poly 4.77 1.50 5.07 [expr {$y_x + 0.15}]
+rect pc 4.84 [expr {$y_x - 0.08}] 5.00 [expr {$y_x + 0.08}]
+
+# MML and SML stubs
 via 1 4.48 $y_ndiff
-rect m2 4.38 0.80 4.58 1.52
+rect m2 4.33 0.80 4.63 1.29
 via 2 4.48 $y_mml
 via 1 5.36 $y_ndiff
-rect m2 5.26 0.80 5.46 2.06
-via 2 5.36 $y_sml
+rect m2 5.26 [expr {$y_sml - 0.15}] 5.46 1.10
+stack 2 4 5.36 $y_sml
 
-# columns on metal2, row lines on metal3 with an empty track each side of SML, FML on metal4
+# columns on metal2, WL and MML on metal3
 foreach x {0.40 2.44 2.95 3.97} {rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $row_height}
-foreach y [list $y_wl $y_mml $y_sml] {rect m3 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]}
-rect m4 0 [expr {$y_fml - 0.1}] $cell_width [expr {$y_fml + 0.1}]
+foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]}
 
 save cam_cell
 
@@ -246,7 +245,7 @@ box values 0 0 0 0
 
 # SML reset, VSS-PRE-SML, and FML pull-down, VSS-SML-FML
 device mreset sg13_lv_nmos 0.3 0.13 0.65 $y_ndiff
-device mpull sg13_lv_nmos 1.1 0.5 1.855 1.15
+device mpull sg13_lv_nmos $pull_width 0.5 1.855 [expr {1.70 - $pull_width / 2.0}]
 
 rails $gap_width
 rect nwell 0 2.04 $gap_width 3.39
@@ -268,24 +267,23 @@ rect m1 1.335 0 1.495 1.20
 
 # SML: reset drain and pull-down gate
 via 1 0.905 $y_ndiff
-rect m2 0.805 0.80 1.005 2.06
+rect m2 0.805 [expr {$y_sml - 0.15}] 1.005 1.10
 via 2 0.905 $y_sml
-rect poly 1.605 1.84 2.105 2.14
-rect pc 1.775 1.91 1.935 2.07
-rect m1 1.775 1.86 1.935 2.25
-via 1 1.855 2.10
-rect m2 1.755 1.40 1.955 2.25
-via 2 1.855 $y_sml
-rect m3 0 [expr {$y_sml - 0.1}] 2.005 [expr {$y_sml + 0.1}]
+via 3 0.905 $y_sml
+rect m3 0.715 [expr {$y_sml - 0.19}] 1.095 [expr {$y_sml + 0.19}]
+set y_pull_gate [expr {1.70 - $pull_width - 0.30}]
+rect poly 1.605 [expr {$y_pull_gate - 0.15}] 2.105 [expr {$y_pull_gate + 0.25}]
+rect pc 1.775 [expr {$y_pull_gate - 0.08}] 1.935 [expr {$y_pull_gate + 0.08}]
+via 1 1.855 $y_pull_gate
+rect m2 1.725 [expr {$y_sml - 0.15}] 1.985 [expr {$y_pull_gate + 0.15}]
+stack 2 4 1.855 $y_sml
 
 # FML: pull-down drain
 via 1 2.295 1.45
-rect m2 2.195 1.30 2.395 2.65
-stack 2 4 2.295 $y_fml_drop
-rect m4 2.195 [expr {$y_fml - 0.1}] 2.395 [expr {$y_fml_drop + 0.15}]
+rect m2 2.195 1.30 2.395 [expr {$y_fml_gap_drop + 0.15}]
+stack 2 5 2.295 $y_fml_gap_drop
 
 foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $gap_width [expr {$y + 0.1}]}
-rect m4 0 [expr {$y_fml - 0.1}] $gap_width [expr {$y_fml + 0.1}]
 
 save peatag_gap
 
@@ -299,17 +297,17 @@ set y_keeper_lower 1.75
 
 # the MIM top plate is TopMetal1 at its 1.64 um minimum width, so top plates at the same x
 # in neighbouring rows would stand 1.36 um apart against 1.64 um (TM1.b). Neighbouring rows
-# alternate the two versions: 7.0 um on, the top plates are 1.05 um apart along the row,
-# 1.72 um corner to corner.
+# alternate the two versions: 7.0 um on (plus what the MIM is longer than 3.9 um), the top
+# plates are 1.05 um apart along the row, 1.72 um corner to corner.
+set mim_width 1.55
+set mim_length 5.0
+set mim_growth [expr {$mim_length - 3.9}]
 set mim_x 4.0
-set mim_x_twin [expr {$mim_x + 7.0}]
-set end_width [expr {max($keeper_x0 + $keeper_upper * $keeper_pitch + 0.70, $mim_x_twin + 4.35)}]
+set mim_x_twin [expr {$mim_x + 7.0 + $mim_growth}]
+set end_width [expr {max($keeper_x0 + $keeper_upper * $keeper_pitch + 0.70, $mim_x_twin + $mim_growth + 4.35)}]
 
 # the kit cell's TopVia1 field is the MIM less 0.2 um a side and needs 1.14 um, so 1.55 um
 # is the narrowest MIM that gets its top-plate vias
-set mim_width 1.55
-set mim_length 3.9
-
 foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
     start_cell $end_name
 
@@ -360,9 +358,7 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
     rect m1 3.365 2.27 3.525 3.0
     rect m1 3.335 0 3.495 0.70
 
-    # VDD tie of the metal4 over the rail (the VSS one meets the MIM plate's stack)
-    stack 1 4 [expr {$end_width - 0.5}] 3.0
-
+    
     # FML: precharge drain, inverter gates, track from the gaps
     via 1 0.845 2.40
     rect m2 0.745 1.86 0.945 2.65
@@ -419,14 +415,16 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
     via 2 2.855 $y_mml
 
     # MIM along the row, its plate on VSS and its top plate up to MML through TopMetal1
-    box values $mim_x 1.5 $mim_x 1.5
+    set mim_centre [expr {$mim_x + $mim_growth / 2.0}]
+    box values $mim_centre 1.5 $mim_centre 1.5
     magic::gencell sg13g2::cap_cmim cmim w $mim_width l $mim_length guard 0 wmin 1.14 lmin 1.14
     select cell cmim
     set mim_def [instance list celldef cmim]
     delete
     set mim_half_x [expr {$mim_length / 2.0 + 0.6}]
     set mim_half_y [expr {$mim_width / 2.0 + 0.6}]
-    box values [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}] [expr {$mim_x - $mim_half_x}] [expr {1.5 - $mim_half_y}]
+    box values [expr {$mim_centre - $mim_half_x}] [expr {1.5 - $mim_half_y}] [expr {$mim_centre - $mim_half_x}] [expr {1.5 - $mim_half_y}]
+    set mim_x [expr {$mim_x + $mim_growth}]
     getcell $mim_def 90
     identify cmim
     select clear
@@ -442,6 +440,9 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
 }
 
 # word row
+set sml_start 5.21
+set sml_end [expr {4 * $cell_width + 2.005}]
+set fml_start 2.195
 set segment_width [expr {4 * $cell_width + $gap_width}]
 set row_width [expr {4 * $segment_width + $end_width}]
 
@@ -462,6 +463,13 @@ foreach {word_name end_name} {peatag_word peatag_end peatag_word_twin peatag_end
     }
     place $end_name end [expr {4 * $segment_width}] 0
 
+    # SML from the first cell's share drain to its gap, FML from the first gap to the row end
+    for {set s 0} {$s < 4} {incr s} {
+        set x0 [expr {$s * $segment_width}]
+        rect m4 [expr {$x0 + $sml_start}] [expr {$y_sml - 0.1}] [expr {$x0 + $sml_end}] [expr {$y_sml + 0.1}]
+    }
+    rect m5 [expr {4 * $cell_width + $fml_start}] [expr {$y_fml - 0.1}] [expr {4 * $segment_width - 0.005}] [expr {$y_fml + 0.1}]
+
     # ports, in the order of the schematic
     set port [column_labels 1]
     label_on m3 WL 1.5 $y_wl $port
@@ -480,9 +488,9 @@ foreach {word_name end_name} {peatag_word peatag_end peatag_word_twin peatag_end
 
     # inner nets for the benches
     label_on m3 MML 1.5 $y_mml
-    label_on m4 FML 1.5 $y_fml
+    label_on m5 FML [expr {4 * $segment_width - 1.5}] $y_fml
     for {set s 0} {$s < 4} {incr s} {
-        label_on m3 SML$s [expr {$s * $segment_width + 1.5}] $y_sml
+        label_on m4 SML$s [expr {$s * $segment_width + 10.0}] $y_sml
     }
 
     save $word_name

@@ -22,7 +22,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {precharge, refills about 33 fF from the balance voltage well inside 4.5 ns} 160 150 0 0 0.2 0.2 {}
+T {precharge, refills the 53 fF of extracted C_MML from the balance voltage well inside 4.5 ns} 160 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MK1
 l=2u
 w=0.15u
@@ -52,10 +52,10 @@ T {keeper, second of the stack, no device longer than 2 um} 420 370 0 0 0.2 0.2 
 C {sg13g2_pr/cap_cmim.sym} 200 540 0 0 {name=CM
 model=cap_cmim
 w=1.55u
-l=3.9u
+l=5.0u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 510 0 1 {name=l13 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 200 570 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {MIM, about 9 fF so C_MML is at least 3.5 C_SML, long and narrow so its Metal5 plate fits the 3.0 um row, 1.55 um wide because the kit cell draws no top-plate via below that} 160 590 0 0 0.2 0.2 {}
+T {MIM, about 12 fF, so that C_MML stays at least 51 fF once the redrawn MML no longer faces X, SML and FML, long and narrow so its Metal5 plate fits the 3.0 um row, 1.55 um wide because the kit cell draws no top-plate via below that} 160 590 0 0 0.2 0.2 {}
