@@ -71,6 +71,14 @@ proc stack {from to x y} {
     }
 }
 
+# SML drop from a drain contact to the metal4 track
+proc sml_drop {x} {
+    global y_ndiff y_sml
+    via 1 $x $y_ndiff
+    rect m2 [expr {$x - 0.1}] [expr {$y_ndiff - 0.15}] [expr {$x + 0.1}] [expr {$y_sml + 0.15}]
+    stack 2 4 $x $y_sml
+}
+
 # a new cell in memory, never one read back from an earlier run's file
 proc start_cell {name} {
     cellname create $name
@@ -104,22 +112,23 @@ proc column_labels {port} {
 # horizontal tracks, centre heights
 set y_x 1.90
 set y_jog_top 1.69
-set y_wl 1.55
+set y_wl 0.73
 set y_mml 1.14
-set y_sml 0.32
-set y_fml 2.25
+set y_sml 2.30
+set y_fml 1.62
 set y_ndiff 0.95
 set y_pdiff 2.50
 set y_track_a 1.41
 set y_track_b 2.02
 
-# MML is kept beside WL, which is quiet in a search, and the MIM makes up the rest of C_MML.
-# SML runs on metal4 over the share drains between the VSS rail and MML, and FML on metal5
-# near the VDD rail, each only from its first connection onwards. The rails carry no screen,
-# since the three-row tile holds the matched FML without one. FML drops to metal4 at 2.50 in
-# the row end.
+# MML stays beside WL, which is quiet in a search, and the MIM makes up the rest of C_MML.
+# SML runs on metal4 and FML on metal5, each only from its first connection on. Neighbouring
+# rows are mirrored, so a track at height y faces the same track of the next row 2y away
+# across VSS and 2(3 - y) across VDD. SML at 2.30 keeps the next row's SML far enough off,
+# and FML sits mid-row between metal5 screens over both rails, which stop the falling FML of
+# a missing neighbour from coupling into a matching one. FML drops to metal4 in the row end.
 set y_fml_drop 2.50
-set y_fml_gap_drop 2.25
+set y_fml_end 1.65
 
 proc rails {width} {
     rect m1 0 -0.12 $width 0.12
@@ -191,7 +200,7 @@ rect poly 2.12 0.31 2.25 0.70
 poly_contact 0.655 0.45
 rect m1 0.655 0.30 1.03 0.60
 via 1 0.93 0.45
-rect m2 0.83 0.20 1.03 [expr {$y_wl + 0.15}]
+rect m2 0.83 0.20 1.03 [expr {max(0.92, $y_wl + 0.15)}]
 via 2 0.93 $y_wl
 
 # bitlines
@@ -220,18 +229,16 @@ via 1 3.97 $y_pdiff
 
 # X on metal1 alone: from strip to strip, then over to the share gate
 rect m1 3.38 0.80 3.54 2.65
-rect m1 3.38 [expr {$y_x - 0.11}] 5.05 [expr {$y_x + 0.11}]
+rect m1 3.38 [expr {$y_x - 0.10}] 5.05 [expr {$y_x + 0.10}]
 rect poly 4.67 1.20 5.17 1.50
 rect poly 4.77 1.50 5.07 [expr {$y_x + 0.15}]
 rect pc 4.84 [expr {$y_x - 0.08}] 5.00 [expr {$y_x + 0.08}]
 
-# MML and SML stubs
+# MML stub, SML drop
 via 1 4.48 $y_ndiff
-rect m2 4.33 0.80 4.63 1.29
+rect m2 4.33 0.80 4.63 [expr {$y_mml + 0.15}]
 via 2 4.48 $y_mml
-via 1 5.36 $y_ndiff
-rect m2 5.26 [expr {$y_sml - 0.15}] 5.46 1.10
-stack 2 4 5.36 $y_sml
+sml_drop 5.36
 
 # columns on metal2, WL and MML on metal3
 foreach x {0.40 2.44 2.95 3.97} {rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $row_height}
@@ -263,27 +270,31 @@ rect m1 0.15 [expr {$y_track_a - 0.13}] 0.73 [expr {$y_track_a + 0.13}]
 
 # grounds
 rect m1 0.315 0 0.475 1.03
-rect m1 1.335 0 1.495 1.20
+rect m1 1.335 0 1.495 [expr {1.70 - $pull_width / 2.0}]
 
 # SML: reset drain and pull-down gate
 via 1 0.905 $y_ndiff
-rect m2 0.805 [expr {$y_sml - 0.15}] 1.005 1.10
+rect m2 0.805 0.80 1.005 [expr {$y_sml + 0.15}]
 via 2 0.905 $y_sml
 via 3 0.905 $y_sml
 rect m3 0.715 [expr {$y_sml - 0.19}] 1.095 [expr {$y_sml + 0.19}]
-set y_pull_gate [expr {1.70 - $pull_width - 0.30}]
-rect poly 1.605 [expr {$y_pull_gate - 0.15}] 2.105 [expr {$y_pull_gate + 0.25}]
-rect pc 1.775 [expr {$y_pull_gate - 0.08}] 1.935 [expr {$y_pull_gate + 0.08}]
-via 1 1.855 $y_pull_gate
-rect m2 1.725 [expr {$y_sml - 0.15}] 1.985 [expr {$y_pull_gate + 0.15}]
+rect poly 1.605 1.84 2.105 2.14
+rect pc 1.775 1.91 1.935 2.07
+rect m1 1.775 1.86 1.935 2.25
+via 1 1.855 2.10
+rect m2 1.725 1.85 1.985 [expr {$y_sml + 0.15}]
 stack 2 4 1.855 $y_sml
 
 # FML: pull-down drain
 via 1 2.295 1.45
-rect m2 2.195 1.30 2.395 [expr {$y_fml_gap_drop + 0.15}]
-stack 2 5 2.295 $y_fml_gap_drop
+rect m2 2.195 1.0 2.395 [expr {$y_fml_end + 0.15}]
+stack 2 5 2.295 $y_fml_end
 
 foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $gap_width [expr {$y + 0.1}]}
+
+# ties of the metal5 screens over the rails, which run from the first gap to the row end
+stack 1 5 0.85 0.0
+stack 1 5 1.20 $row_height
 
 save peatag_gap
 
@@ -363,15 +374,15 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
     via 1 0.845 2.40
     rect m2 0.745 1.86 0.945 2.65
     stack 2 4 0.845 $y_fml_drop
-    rect m4 0.745 [expr {$y_fml - 0.1}] 0.945 [expr {$y_fml_drop + 0.15}]
+    rect m4 0.745 [expr {$y_fml_end - 0.1}] 0.945 [expr {$y_fml_drop + 0.15}]
     rect poly 3.635 0.75 3.765 2.05
     rect poly 3.33 1.65 3.70 1.95
     rect pc 3.40 1.72 3.56 1.88
     via 1 3.48 1.80
     rect m2 3.38 1.35 3.58 2.65
     stack 2 4 3.48 $y_fml_drop
-    rect m4 3.38 [expr {$y_fml - 0.1}] 3.58 [expr {$y_fml_drop + 0.15}]
-    rect m4 0 [expr {$y_fml - 0.1}] 3.63 [expr {$y_fml + 0.1}]
+    rect m4 3.38 [expr {$y_fml_end - 0.1}] 3.58 [expr {$y_fml_drop + 0.15}]
+    rect m4 0 [expr {$y_fml_end - 0.1}] 3.63 [expr {$y_fml_end + 0.1}]
 
     # MISS: inverter drains, keeper gates between the keeper rows
     rect m1 3.825 0.47 4.115 2.53
@@ -406,7 +417,7 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
         set keeper_mml_y $y_keeper_upper
     }
     via 1 $keeper_mml_x [expr {$keeper_mml_y - 0.15}]
-    rect m2 [expr {$keeper_mml_x - 0.1}] [expr {$y_mml - 0.15}] [expr {$keeper_mml_x + 0.1}] $keeper_mml_y
+    rect m2 [expr {$keeper_mml_x - 0.1}] [expr {min($y_mml, $keeper_mml_y) - 0.15}] [expr {$keeper_mml_x + 0.1}] [expr {max($y_mml, $keeper_mml_y)}]
     via 2 $keeper_mml_x $y_mml
 
     # MML: precharge drain and the track
@@ -440,8 +451,8 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
 }
 
 # word row
-set sml_start 5.21
-set sml_end [expr {4 * $cell_width + 2.005}]
+set sml_start 5.26
+set sml_end [expr {4 * $cell_width + 1.955}]
 set fml_start 2.195
 set segment_width [expr {4 * $cell_width + $gap_width}]
 set row_width [expr {4 * $segment_width + $end_width}]
@@ -463,12 +474,16 @@ foreach {word_name end_name} {peatag_word peatag_end peatag_word_twin peatag_end
     }
     place $end_name end [expr {4 * $segment_width}] 0
 
-    # SML from the first cell's share drain to its gap, FML from the first gap to the row end
+    # SML from the first cell's share drain to its gap, FML and its screens from the first gap
+    # to the row end
     for {set s 0} {$s < 4} {incr s} {
         set x0 [expr {$s * $segment_width}]
         rect m4 [expr {$x0 + $sml_start}] [expr {$y_sml - 0.1}] [expr {$x0 + $sml_end}] [expr {$y_sml + 0.1}]
     }
-    rect m5 [expr {4 * $cell_width + $fml_start}] [expr {$y_fml - 0.1}] [expr {4 * $segment_width - 0.005}] [expr {$y_fml + 0.1}]
+    rect m5 [expr {4 * $cell_width + $fml_start}] [expr {$y_fml - 0.1}] [expr {4 * $segment_width - 0.055}] [expr {$y_fml + 0.1}]
+    foreach y [list 0 $row_height] {
+        rect m5 [expr {4 * $cell_width}] [expr {$y - 0.12}] [expr {4 * $segment_width}] [expr {$y + 0.12}]
+    }
 
     # ports, in the order of the schematic
     set port [column_labels 1]
