@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=FML}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {precharge, about 12 fF (8.5 fF of extracted wiring, four pull-down drains, the inverter) in 4.5 ns with margin} 160 150 0 0 0.2 0.2 {}
+T {precharge, about 15 fF (12 fF of extracted wiring, four pull-down drains, the inverter) in 4.5 ns with margin} 160 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=MD0
 l=0.5u
 w=0.8u
@@ -39,7 +39,7 @@ C {lab_pin.sym} 480 70 0 1 {name=l5 sig_type=std_logic lab=FML}
 C {lab_pin.sym} 440 100 0 0 {name=l6 sig_type=std_logic lab=SML0}
 C {lab_pin.sym} 480 130 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {pull-down, L = 0.5 um for Vt, 0.8 um wide on the redrawn 8.5 fF FML, one-miss delay under 2.25 ns at ss_cold with less gate on each SML} 420 150 0 0 0.2 0.2 {}
+T {pull-down, L = 0.5 um for Vt, 0.8 um wide: on the redrawn FML of 12 fF the one-miss delay is 2.03 ns at ss_cold, and each SML carries less gate} 420 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MD1
 l=0.5u
 w=0.8u
@@ -52,7 +52,7 @@ C {lab_pin.sym} 740 70 0 1 {name=l9 sig_type=std_logic lab=FML}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=SML1}
 C {lab_pin.sym} 740 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {pull-down, L = 0.5 um for Vt, 0.8 um wide on the redrawn 8.5 fF FML, one-miss delay under 2.25 ns at ss_cold with less gate on each SML} 680 150 0 0 0.2 0.2 {}
+T {pull-down, L = 0.5 um for Vt, 0.8 um wide: on the redrawn FML of 12 fF the one-miss delay is 2.03 ns at ss_cold, and each SML carries less gate} 680 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=MD2
 l=0.5u
 w=0.8u
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1000 70 0 1 {name=l13 sig_type=std_logic lab=FML}
 C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=SML2}
 C {lab_pin.sym} 1000 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {pull-down, L = 0.5 um for Vt, 0.8 um wide on the redrawn 8.5 fF FML, one-miss delay under 2.25 ns at ss_cold with less gate on each SML} 940 150 0 0 0.2 0.2 {}
+T {pull-down, L = 0.5 um for Vt, 0.8 um wide: on the redrawn FML of 12 fF the one-miss delay is 2.03 ns at ss_cold, and each SML carries less gate} 940 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=MD3
 l=0.5u
 w=0.8u
@@ -78,7 +78,7 @@ C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=FML}
 C {lab_pin.sym} 180 320 0 0 {name=l18 sig_type=std_logic lab=SML3}
 C {lab_pin.sym} 220 350 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 320 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {pull-down, L = 0.5 um for Vt, 0.8 um wide on the redrawn 8.5 fF FML, one-miss delay under 2.25 ns at ss_cold with less gate on each SML} 160 370 0 0 0.2 0.2 {}
+T {pull-down, L = 0.5 um for Vt, 0.8 um wide: on the redrawn FML of 12 fF the one-miss delay is 2.03 ns at ss_cold, and each SML carries less gate} 160 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 320 0 0 {name=MIP
 l=0.13u
 w=0.40u

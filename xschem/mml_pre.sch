@@ -22,7 +22,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=MML}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {precharge, refills the 53 fF of extracted C_MML from the balance voltage well inside 4.5 ns} 160 150 0 0 0.2 0.2 {}
+T {precharge, refills the 53.5 fF of extracted C_MML from the balance voltage well inside 4.5 ns} 160 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MK1
 l=2u
 w=0.15u
