@@ -303,6 +303,28 @@ runs on Metal4, which gives 6.3 fF. A jog of X beside MML then coupled 9 fF
 into MML and the row bench read a swing of 0.555 VDD at tt. X now jogs beside
 the ground rail with the word line between it and MML (0.471 VDD).
 
+Tracks facing the mirrored neighbour
+------------------------------------
+
+A first cut of the redrawn row ran each SML on Metal4 at 0.32 um, next to
+the ground rail, and FML on Metal5 at 2.25 um with no screens. Alone it read
+3.5 fF on each SML and 8.5 fF on FML, but the three-row tile failed at
+ff_hot: the matching middle row's FML ended at 0.06 VDD and its MISS rose.
+Rows are mirrored to share their rails, so a track at height y faces the
+same track of the next row 2y away across VSS and 2(3 - y) away across VDD,
+with nothing on the same layer between them. The tile's extraction gave
+2.96 fF from the middle row's SML to the next row's SML and 3.59 fF from FML
+to FML. A missing neighbour's SML then lifted the matching row's SML to
+0.29 V, which turned its pull-down on. Much of what the single row reads as
+substrate capacitance on an edge track is coupling to the neighbour in the
+array.
+
+SML now runs at 2.30 um (1.4 um from its mirror across VDD) and FML mid-row
+at 1.62 um between Metal5 screens over both rails, which run from the first
+gap to the row end. The tile's matched FML ends at 0.928 VDD and the highest
+SML of the matching row is 0.138 V. The screens cost FML about 2.5 fF and the
+segments under them about 0.45 fF on each SML.
+
 Substrate taps under the implant area
 -------------------------------------
 
