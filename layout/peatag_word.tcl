@@ -99,7 +99,7 @@ proc label_on {layer name x y {port ""}} {
 # column ports BL, BLB, SL and SLB of all sixteen bits, numbered from port; returns the next number
 proc column_labels {port} {
     global segment_width cell_width
-    foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 3.97 SLB 2.95} {
+    foreach {name x_in_cell} {BL 0.40 BLB 2.44 SL 4.22 SLB 3.20} {
         for {set i 0} {$i < 16} {incr i} {
             set x [expr {($i / 4) * $segment_width + ($i % 4) * $cell_width + $x_in_cell}]
             label_on m2 $name$i $x 1.75 $port
@@ -150,13 +150,13 @@ device mp1 sg13_lv_pmos 0.15 0.13 1.135 $y_pdiff
 device mp2 sg13_lv_pmos 0.15 0.13 1.705 $y_pdiff
 
 # compare, nMOS SLB-D-X-DB-SL and pMOS SLB-DB-X-D-SL
-device mt1 sg13_lv_nmos 0.3 0.13 3.205 $y_ndiff
-device mt3 sg13_lv_nmos 0.3 0.13 3.715 $y_ndiff
-device mt2 sg13_lv_pmos 0.3 0.13 3.205 $y_pdiff
-device mt4 sg13_lv_pmos 0.3 0.13 3.715 $y_pdiff
+device mt1 sg13_lv_nmos 0.3 0.13 3.455 $y_ndiff
+device mt3 sg13_lv_nmos 0.3 0.13 3.965 $y_ndiff
+device mt2 sg13_lv_pmos 0.3 0.13 3.455 $y_pdiff
+device mt4 sg13_lv_pmos 0.3 0.13 3.965 $y_pdiff
 
 # share transistor
-device ms sg13_lv_nmos 0.35 0.5 4.92 $y_ndiff
+device ms sg13_lv_nmos 0.35 0.5 5.17 $y_ndiff
 
 # rails and well
 rails $cell_width
@@ -178,16 +178,16 @@ poly_contact 1.25 $y_track_b
 
 # D: strip node, pMOS drain, track A to the compare gates
 rect m1 0.77 0.87 0.99 2.58
-rect m1 0.77 [expr {$y_track_a - 0.13}] 3.18 [expr {$y_track_a + 0.13}]
+rect m1 0.77 [expr {$y_track_a - 0.13}] 3.43 [expr {$y_track_a + 0.13}]
 
 # DB: strip node and pMOS drain joined on metal2, track B and the bottom track
 via 1 1.93 $y_ndiff
 via 1 1.99 $y_pdiff
 rect m2 1.86 0.30 2.06 2.65
 via 1 1.96 $y_track_b
-rect m1 1.17 [expr {$y_track_b - 0.13}] 3.18 [expr {$y_track_b + 0.13}]
+rect m1 1.17 [expr {$y_track_b - 0.13}] 3.43 [expr {$y_track_b + 0.13}]
 via 1 1.96 0.45
-rect m1 1.81 0.40 3.795 0.56
+rect m1 1.81 0.40 4.045 0.56
 
 # ground and supply of the store
 rect m1 1.34 0 1.50 1.03
@@ -207,41 +207,41 @@ via 2 0.93 $y_wl
 via 1 0.40 $y_ndiff
 via 1 2.44 $y_ndiff
 
-# compare gates: D from track A through a poly jog to the nMOS at 3.205 and the pMOS at 3.715,
-# DB on track B for the pMOS at 3.205 and under the strip for the nMOS at 3.715. Both contacts
+# compare gates: D from track A through a poly jog to the nMOS at 3.455 and the pMOS at 3.965,
+# DB on track B for the pMOS at 3.455 and under the strip for the nMOS at 3.965. Both contacts
 # sit left of the gates, so X keeps the metal1 between the strips to itself.
-poly_contact 3.10 $y_track_a
-rect poly 3.14 1.20 3.27 $y_jog_top
-rect poly 3.14 [expr {$y_jog_top - 0.13}] 3.78 $y_jog_top
-rect poly 3.65 [expr {$y_jog_top - 0.13}] 3.78 2.30
-rect poly 3.14 $y_track_b 3.27 2.30
-poly_contact 3.10 $y_track_b
-rect poly 3.65 0.48 3.78 0.70
-rect poly 3.565 0.33 3.865 0.63
-rect pc 3.635 0.40 3.795 0.56
-rect m1 3.635 0.35 3.795 0.61
+poly_contact 3.35 $y_track_a
+rect poly 3.39 1.20 3.52 $y_jog_top
+rect poly 3.39 [expr {$y_jog_top - 0.13}] 4.03 $y_jog_top
+rect poly 3.9 [expr {$y_jog_top - 0.13}] 4.03 2.30
+rect poly 3.39 $y_track_b 3.52 2.30
+poly_contact 3.35 $y_track_b
+rect poly 3.9 0.48 4.03 0.70
+rect poly 3.815 0.33 4.115 0.63
+rect pc 3.885 0.40 4.045 0.56
+rect m1 3.885 0.35 4.045 0.61
 
 # search lines, metal2 over both strips
-via 1 2.95 $y_ndiff
-via 1 2.95 $y_pdiff
-via 1 3.97 $y_ndiff
-via 1 3.97 $y_pdiff
+via 1 3.2 $y_ndiff
+via 1 3.2 $y_pdiff
+via 1 4.22 $y_ndiff
+via 1 4.22 $y_pdiff
 
 # X on metal1 alone: from strip to strip, then over to the share gate
-rect m1 3.38 0.80 3.54 2.65
-rect m1 3.38 [expr {$y_x - 0.10}] 5.05 [expr {$y_x + 0.10}]
-rect poly 4.67 1.20 5.17 1.50
-rect poly 4.77 1.50 5.07 [expr {$y_x + 0.15}]
-rect pc 4.84 [expr {$y_x - 0.08}] 5.00 [expr {$y_x + 0.08}]
+rect m1 3.63 0.80 3.79 2.65
+rect m1 3.63 [expr {$y_x - 0.10}] 5.3 [expr {$y_x + 0.10}]
+rect poly 4.92 1.20 5.42 1.50
+rect poly 5.02 1.50 5.32 [expr {$y_x + 0.15}]
+rect pc 5.09 [expr {$y_x - 0.08}] 5.25 [expr {$y_x + 0.08}]
 
 # MML stub, SML drop
-via 1 4.48 $y_ndiff
-rect m2 4.33 0.80 4.63 [expr {$y_mml + 0.15}]
-via 2 4.48 $y_mml
-sml_drop 5.36
+via 1 4.73 $y_ndiff
+rect m2 4.58 0.80 4.88 [expr {$y_mml + 0.15}]
+via 2 4.73 $y_mml
+sml_drop 5.61
 
 # columns on metal2, WL and MML on metal3
-foreach x {0.40 2.44 2.95 3.97} {rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $row_height}
+foreach x {0.40 2.44 3.20 4.22} {rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $row_height}
 foreach y [list $y_wl $y_mml] {rect m3 0 [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]}
 
 save cam_cell
@@ -451,7 +451,7 @@ foreach {end_name mim_x} [list peatag_end $mim_x peatag_end_twin $mim_x_twin] {
 }
 
 # word row
-set sml_start 5.26
+set sml_start 5.51
 set sml_end [expr {4 * $cell_width + 1.955}]
 set fml_start 2.195
 set segment_width [expr {4 * $cell_width + $gap_width}]
