@@ -75,7 +75,7 @@ C {lab_pin.sym} 220 290 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 320 0 0 {name=l34 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 220 350 0 1 {name=l35 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 220 320 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {SL pull-up, about 37 fF of line and X nodes over 16 extracted words plus the column wire, sets the last 10% of the rise and so the match delay} 160 370 0 0 0.2 0.2 {}
+T {SL pull-up, about 37 fF (SLB 40 fF) of line and X nodes over 16 extracted words plus the column wire, sets the last 10% of the rise and so the match delay} 160 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 320 0 0 {name=MLN
 l=0.13u
 w=0.55u
