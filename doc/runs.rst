@@ -98,6 +98,105 @@ middle row's MISS stays at 0.004 VDD, and the highest SML of the middle row
 is 22 mV. A tile of three identical rows, with the MIMs at the same place,
 fails DRC on TM1.b, which is why the rows alternate their row ends.
 
+Redrawn word row
+----------------
+
+The third revision redraws the word row for less wiring. Each cell is
+6.0 x 3.0 um. X stays on Metal1 between the two strips of the compare gates
+and runs over to the share gate, which stands beside them. SML runs on
+Metal4 at 2.30 um from its first share drain to its gap, and FML on Metal5
+mid-row between Metal5 screens over both rails from the first gap to the row
+end. The row is 123.35 um long: four segments of four cells and a 2.45 um
+gap, and a 17.55 um row end whose MIM is 5.0 x 1.55 um. The FML pull-downs
+are 0.8 um wide.
+
+``make word_caps`` extracts the row and prints the wiring of each node, the
+sum of the extracted capacitors on the net, against the plan's figures. The
+MIM share of C_MML is taken from the kit's area and edge capacitance, and
+the device share from the zero-bias junctions of the drains and sources on
+MML.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - 92e20c3, unchanged row (fF)
+     - 8c929cc, redrawn row (fF)
+     - plan (fF)
+   * - X, each cell
+     - 2.47 to 2.49
+     - 0.95 to 0.97
+     - at most 1.0
+   * - SML0, SML1 to SML3
+     - 6.51, 6.54
+     - 4.02, 4.46
+     - at most 3.5
+   * - FML
+     - 16.75
+     - 11.88
+     - at most 9
+   * - MML wire, MIM, devices
+     - 41.41, 9.50, 3.12
+     - 38.12, 12.15, 3.12
+     -
+   * - C_MML in all
+     - 54.04
+     - 53.39
+     - at least 51
+
+X and C_MML meet the plan, and SML and FML do not. The segments under the
+FML screens carry about 0.45 fF more on each SML than SML0, and the screens
+cost FML about 2.5 fF. Without them the row alone read 3.5 fF on each SML and
+8.5 fF on FML, but the three-row tile failed (design note on tracks facing
+the mirrored neighbour).
+
+The runs below compare the redrawn row (commit 8c929cc) with the unchanged
+row (commit 92e20c3), each on its own extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - unchanged row
+     - redrawn row
+   * - word testbench at ss_cold, 1.08 V: match delay (ns)
+     - 2.204
+     - 2.033
+   * - same run: refill swing (VDD), matched FML (VDD), errors
+     - 0.477, 0.997, 0
+     - 0.348, 1.006, 0
+   * - same run: PRE to EVAL interlock, gap (ns)
+     - 0.381, 0.279
+     - 0.381, 0.279
+   * - short power testbench at tt: total (uW)
+     - 459.5
+     - 398.2
+   * - same run: words, search lines, timing, latches, bitlines (uW)
+     - 149.6, 166.4, 121.7, 19.0, 2.8
+     - 118.3, 137.1, 121.0, 19.0, 2.8
+   * - row testbench, refill swing at tt, ss_cold, ff_hot (VDD)
+     - 0.516, 0.479, 0.538
+     - 0.418, 0.353, 0.437
+   * - three-row tile at ff_hot: matched FML at the end of the window (VDD)
+     - 0.982
+     - 0.938
+
+The word testbench is the one of this commit, with its light load words, so
+the worst column's match delay will read longer. The array testbench was not
+run. On the redrawn row the short power testbench reads 0.5% under the
+specification's 400 uW and 6% over the plan's 375 uW budget. In the tile the
+highest SML of the matching middle row reaches 0.129 V and its MISS stays at
+0.003 VDD (0.022 V and 0.004 VDD on the unchanged row).
+``signoff run signoff/peatag_word.toml`` ends SIGNOFF PASS on both commits,
+with the missing SML reset via caught by LVS.
+
+The planted fault that halves the FML pull-downs (0.4 um on the redrawn row)
+reads 2.498 ns at ss_cold on the word testbench, with the patch applied to a
+copy of 632fc54, whose FML carries the same screens. The fault is meant to
+move the model's match delay over 2.5 ns, so on the faster row it is caught
+by a few picoseconds at best. The macro's sign-off, which runs that fault, was
+not run.
+
 Keeper charge
 -------------
 
