@@ -321,9 +321,9 @@ array.
 
 SML now runs at 2.30 um (1.4 um from its mirror across VDD) and FML mid-row
 at 1.62 um between Metal5 screens over both rails, which run from the first
-gap to the row end. The tile's matched FML ends at 0.928 VDD and the highest
-SML of the matching row is 0.138 V. The screens cost FML about 2.5 fF and the
-segments under them about 0.45 fF on each SML.
+gap to the row end. On commit 8c929cc the tile's matched FML ends at
+0.938 VDD and the highest SML of the matching row is 0.129 V. The screens cost
+FML about 2.5 fF and the segments under them about 0.45 fF on each SML.
 
 Substrate taps under the implant area
 -------------------------------------
