@@ -290,8 +290,9 @@ MIM 1.5 um wide without top-plate vias
 
 The kit's Magic generator draws top-plate vias only in a field 0.2 um inside
 each MIM edge, which needs 1.14 um. At 1.5 um it drew none, so DRC failed
-MIM.h and LVS found the top plate open. The MIM is 1.55 x 3.9 um in the
-layout and the schematic.
+MIM.h and LVS found the top plate open. The MIM is 1.55 um wide in the
+layout and the schematic, 3.9 um long in the second revision and 5.0 um in
+the third.
 
 Match lines on neighbouring tracks
 ----------------------------------
