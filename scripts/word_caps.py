@@ -40,7 +40,6 @@ def parameters(fields):
 
 
 def read(text):
-    """wire capacitance by net (fF), MIM per net (fF) and device junctions per net (fF)"""
     wire, mim, devices = {}, {}, {}
     lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
     if not any(line.lower().startswith(".subckt") for line in lines):
