@@ -13,7 +13,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 WORD_LEAVES := cam_cell sml_reset mml_pre fml
 
-.PHONY: all deps netlist layout word_schematic word_loads tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
+.PHONY: all deps netlist layout word_schematic word_loads word_caps tile layout_plot typical word array keeper power crossings plots datasheet test unit signoff clean
 
 all: netlist layout word_schematic
 
@@ -43,6 +43,10 @@ build/extracted/peatag_word.spice: build/layout/peatag_word.mag build/peatag_wor
 
 build/word_loads.spice: build/extracted/peatag_word.spice benches/word_loads.py spice/peatag.spice spice/peatag_io.spice
 	python3 -m benches.word_loads $< $@
+
+# extracted wiring of X, the SMLs, the FML and the MML against the row's budget
+word_caps: build/extracted/peatag_word.spice
+	python3 scripts/word_caps.py $<
 
 # three rows as stacked in the array, outside CI: DRC, LVS and extraction, then the tile
 # bench at ff_hot

@@ -290,8 +290,9 @@ MIM 1.5 um wide without top-plate vias
 
 The kit's Magic generator draws top-plate vias only in a field 0.2 um inside
 each MIM edge, which needs 1.14 um. At 1.5 um it drew none, so DRC failed
-MIM.h and LVS found the top plate open. The MIM is 1.55 x 3.9 um in the
-layout and the schematic.
+MIM.h and LVS found the top plate open. The MIM is 1.55 um wide in the
+layout and the schematic, 3.9 um long in the second revision and 5.0 um in
+the third.
 
 Match lines on neighbouring tracks
 ----------------------------------
@@ -302,6 +303,28 @@ neighbouring Metal3 tracks. SML now has an empty track on each side and FML
 runs on Metal4, which gives 6.3 fF. A jog of X beside MML then coupled 9 fF
 into MML and the row bench read a swing of 0.555 VDD at tt. X now jogs beside
 the ground rail with the word line between it and MML (0.471 VDD).
+
+Tracks facing the mirrored neighbour
+------------------------------------
+
+A first cut of the redrawn row ran each SML on Metal4 at 0.32 um, next to
+the ground rail, and FML on Metal5 at 2.25 um with no screens. Alone it read
+3.5 fF on each SML and 8.5 fF on FML, but the three-row tile failed at
+ff_hot: the matching middle row's FML ended at 0.06 VDD and its MISS rose.
+Rows are mirrored to share their rails, so a track at height y faces the
+same track of the next row 2y away across VSS and 2(3 - y) away across VDD,
+with nothing on the same layer between them. The tile's extraction gave
+2.96 fF from the middle row's SML to the next row's SML and 3.59 fF from FML
+to FML. A missing neighbour's SML then lifted the matching row's SML to
+0.29 V, which turned its pull-down on. Much of what the single row reads as
+substrate capacitance on an edge track is coupling to the neighbour in the
+array.
+
+SML now runs at 2.30 um (1.4 um from its mirror across VDD) and FML mid-row
+at 1.62 um between Metal5 screens over both rails, which run from the first
+gap to the row end. On commit 8c929cc the tile's matched FML ends at
+0.938 VDD and the highest SML of the matching row is 0.129 V. The screens cost
+FML about 2.5 fF and the segments under them about 0.45 fF on each SML.
 
 Substrate taps under the implant area
 -------------------------------------
