@@ -25,9 +25,14 @@ ORIGIN = "python3 -m benches.array_pattern"
 
 # Words 2j and 2j+1 differ in one bit, so a search for one is a one-bit miss of the other.
 STORED = [
-    0x8886, 0x8887, 0x2909, 0x2929, 0x6FB2, 0x6BB2, 0x2777, 0xA777,
+    0x8886, 0x8887, 0x0909, 0x0929, 0x4FB2, 0x4BB2, 0x0777, 0x8777,
     0x16D4, 0x16DC, 0xDD90, 0xDDD0, 0xD049, 0xD249, 0x4FED, 0x5FED,
 ]
+# Every word holds 0 in this column, so a key with a 1 there mismatches all sixteen words on the
+# same rising search line. The worst-column search misses one word by that bit alone.
+WORST_COLUMN = 13
+WORST_WORD = 0
+WORST_KEY = STORED[WORST_WORD] ^ 1 << WORST_COLUMN
 # No nibble of a stored word equals the key's or its complement's, so both keys miss all four SMLs of every word.
 KEY = 0xC35A
 MASK = (1 << BITS) - 1
@@ -45,13 +50,29 @@ def check():
             nibble = word >> 4 * segment & 0xF
             assert nibble not in (KEY >> 4 * segment & 0xF, ~KEY >> 4 * segment & 0xF)
 
+    # the words as the worst-column search finds them, after every write of the pattern
+    contents = [None] * WORDS
+    for note, rst_n, we, se, addr, din, power in operations():
+        if we:
+            contents[addr] = din
+        elif note == "worst_column":
+            break
+    else:
+        raise AssertionError("the pattern has no worst-column search")
+    key_bit = din >> WORST_COLUMN & 1
+    assert all(word >> WORST_COLUMN & 1 != key_bit for word in contents)
+    distances = [bin(word ^ din).count("1") for word in contents]
+    assert distances[WORST_WORD] == 1
+    assert min(distances[:WORST_WORD] + distances[WORST_WORD + 1:]) >= 2
+
 
 def operations():
     """One (note, rst_n, we, se, addr, din, power) a cycle; None where an input does not matter.
 
     Every word is written, then searched for with its own pattern. Words 2j and 2j+1 differ in one
     bit, so each search is also a single-bit-neighbour search of the other word of its pair. The
-    first search follows the last write at once and looks for the word just written.
+    first search follows the last write at once and looks for the word just written. The
+    worst-column search follows, in which every word misses on the same rising search line.
     """
     cycles = [("reset", 0, 0, 0, None, None, 0)]
     cycles += [("write", 1, 1, 0, word, STORED[word], 0) for word in range(WORDS)]
@@ -64,6 +85,7 @@ def operations():
             # would show as a hit; the search after it must find both words.
             cycles.append(("write_and_search", 1, 1, 1, 3, STORED[12], 0))
         cycles.append(("search", 1, 0, 1, None, STORED[word], 0))
+    cycles.append(("worst_column", 1, 0, 1, None, WORST_KEY, 0))
 
     # all-miss power cycles, the first one left out of the average; WE and SE stay put through them
     cycles += [("all_miss", 1, 0, 1, None, KEY ^ MASK * (count % 2), int(count > 0)) for count in range(6)]

@@ -16,27 +16,27 @@ Peatag power bench, all-miss searches at 100 MHz with the key alternating betwee
 .ic v(xcore.xword2.xcell0_d)={vdd} v(xcore.xword2.xcell0_db)=0 v(xcore.xword2.xcell1_d)=0 v(xcore.xword2.xcell1_db)={vdd} v(xcore.xword2.xcell2_d)=0 v(xcore.xword2.xcell2_db)={vdd} v(xcore.xword2.xcell3_d)={vdd} v(xcore.xword2.xcell3_db)=0
 + v(xcore.xword2.xcell4_d)=0 v(xcore.xword2.xcell4_db)={vdd} v(xcore.xword2.xcell5_d)=0 v(xcore.xword2.xcell5_db)={vdd} v(xcore.xword2.xcell6_d)=0 v(xcore.xword2.xcell6_db)={vdd} v(xcore.xword2.xcell7_d)=0 v(xcore.xword2.xcell7_db)={vdd}
 + v(xcore.xword2.xcell8_d)={vdd} v(xcore.xword2.xcell8_db)=0 v(xcore.xword2.xcell9_d)=0 v(xcore.xword2.xcell9_db)={vdd} v(xcore.xword2.xcell10_d)=0 v(xcore.xword2.xcell10_db)={vdd} v(xcore.xword2.xcell11_d)={vdd} v(xcore.xword2.xcell11_db)=0
-+ v(xcore.xword2.xcell12_d)=0 v(xcore.xword2.xcell12_db)={vdd} v(xcore.xword2.xcell13_d)={vdd} v(xcore.xword2.xcell13_db)=0 v(xcore.xword2.xcell14_d)=0 v(xcore.xword2.xcell14_db)={vdd} v(xcore.xword2.xcell15_d)=0 v(xcore.xword2.xcell15_db)={vdd}
++ v(xcore.xword2.xcell12_d)=0 v(xcore.xword2.xcell12_db)={vdd} v(xcore.xword2.xcell13_d)=0 v(xcore.xword2.xcell13_db)={vdd} v(xcore.xword2.xcell14_d)=0 v(xcore.xword2.xcell14_db)={vdd} v(xcore.xword2.xcell15_d)=0 v(xcore.xword2.xcell15_db)={vdd}
 .ic v(xcore.xword3.xcell0_d)={vdd} v(xcore.xword3.xcell0_db)=0 v(xcore.xword3.xcell1_d)=0 v(xcore.xword3.xcell1_db)={vdd} v(xcore.xword3.xcell2_d)=0 v(xcore.xword3.xcell2_db)={vdd} v(xcore.xword3.xcell3_d)={vdd} v(xcore.xword3.xcell3_db)=0
 + v(xcore.xword3.xcell4_d)=0 v(xcore.xword3.xcell4_db)={vdd} v(xcore.xword3.xcell5_d)={vdd} v(xcore.xword3.xcell5_db)=0 v(xcore.xword3.xcell6_d)=0 v(xcore.xword3.xcell6_db)={vdd} v(xcore.xword3.xcell7_d)=0 v(xcore.xword3.xcell7_db)={vdd}
 + v(xcore.xword3.xcell8_d)={vdd} v(xcore.xword3.xcell8_db)=0 v(xcore.xword3.xcell9_d)=0 v(xcore.xword3.xcell9_db)={vdd} v(xcore.xword3.xcell10_d)=0 v(xcore.xword3.xcell10_db)={vdd} v(xcore.xword3.xcell11_d)={vdd} v(xcore.xword3.xcell11_db)=0
-+ v(xcore.xword3.xcell12_d)=0 v(xcore.xword3.xcell12_db)={vdd} v(xcore.xword3.xcell13_d)={vdd} v(xcore.xword3.xcell13_db)=0 v(xcore.xword3.xcell14_d)=0 v(xcore.xword3.xcell14_db)={vdd} v(xcore.xword3.xcell15_d)=0 v(xcore.xword3.xcell15_db)={vdd}
++ v(xcore.xword3.xcell12_d)=0 v(xcore.xword3.xcell12_db)={vdd} v(xcore.xword3.xcell13_d)=0 v(xcore.xword3.xcell13_db)={vdd} v(xcore.xword3.xcell14_d)=0 v(xcore.xword3.xcell14_db)={vdd} v(xcore.xword3.xcell15_d)=0 v(xcore.xword3.xcell15_db)={vdd}
 .ic v(xcore.xword4.xcell0_d)=0 v(xcore.xword4.xcell0_db)={vdd} v(xcore.xword4.xcell1_d)={vdd} v(xcore.xword4.xcell1_db)=0 v(xcore.xword4.xcell2_d)=0 v(xcore.xword4.xcell2_db)={vdd} v(xcore.xword4.xcell3_d)=0 v(xcore.xword4.xcell3_db)={vdd}
 + v(xcore.xword4.xcell4_d)={vdd} v(xcore.xword4.xcell4_db)=0 v(xcore.xword4.xcell5_d)={vdd} v(xcore.xword4.xcell5_db)=0 v(xcore.xword4.xcell6_d)=0 v(xcore.xword4.xcell6_db)={vdd} v(xcore.xword4.xcell7_d)={vdd} v(xcore.xword4.xcell7_db)=0
 + v(xcore.xword4.xcell8_d)={vdd} v(xcore.xword4.xcell8_db)=0 v(xcore.xword4.xcell9_d)={vdd} v(xcore.xword4.xcell9_db)=0 v(xcore.xword4.xcell10_d)={vdd} v(xcore.xword4.xcell10_db)=0 v(xcore.xword4.xcell11_d)={vdd} v(xcore.xword4.xcell11_db)=0
-+ v(xcore.xword4.xcell12_d)=0 v(xcore.xword4.xcell12_db)={vdd} v(xcore.xword4.xcell13_d)={vdd} v(xcore.xword4.xcell13_db)=0 v(xcore.xword4.xcell14_d)={vdd} v(xcore.xword4.xcell14_db)=0 v(xcore.xword4.xcell15_d)=0 v(xcore.xword4.xcell15_db)={vdd}
++ v(xcore.xword4.xcell12_d)=0 v(xcore.xword4.xcell12_db)={vdd} v(xcore.xword4.xcell13_d)=0 v(xcore.xword4.xcell13_db)={vdd} v(xcore.xword4.xcell14_d)={vdd} v(xcore.xword4.xcell14_db)=0 v(xcore.xword4.xcell15_d)=0 v(xcore.xword4.xcell15_db)={vdd}
 .ic v(xcore.xword5.xcell0_d)=0 v(xcore.xword5.xcell0_db)={vdd} v(xcore.xword5.xcell1_d)={vdd} v(xcore.xword5.xcell1_db)=0 v(xcore.xword5.xcell2_d)=0 v(xcore.xword5.xcell2_db)={vdd} v(xcore.xword5.xcell3_d)=0 v(xcore.xword5.xcell3_db)={vdd}
 + v(xcore.xword5.xcell4_d)={vdd} v(xcore.xword5.xcell4_db)=0 v(xcore.xword5.xcell5_d)={vdd} v(xcore.xword5.xcell5_db)=0 v(xcore.xword5.xcell6_d)=0 v(xcore.xword5.xcell6_db)={vdd} v(xcore.xword5.xcell7_d)={vdd} v(xcore.xword5.xcell7_db)=0
 + v(xcore.xword5.xcell8_d)={vdd} v(xcore.xword5.xcell8_db)=0 v(xcore.xword5.xcell9_d)={vdd} v(xcore.xword5.xcell9_db)=0 v(xcore.xword5.xcell10_d)=0 v(xcore.xword5.xcell10_db)={vdd} v(xcore.xword5.xcell11_d)={vdd} v(xcore.xword5.xcell11_db)=0
-+ v(xcore.xword5.xcell12_d)=0 v(xcore.xword5.xcell12_db)={vdd} v(xcore.xword5.xcell13_d)={vdd} v(xcore.xword5.xcell13_db)=0 v(xcore.xword5.xcell14_d)={vdd} v(xcore.xword5.xcell14_db)=0 v(xcore.xword5.xcell15_d)=0 v(xcore.xword5.xcell15_db)={vdd}
++ v(xcore.xword5.xcell12_d)=0 v(xcore.xword5.xcell12_db)={vdd} v(xcore.xword5.xcell13_d)=0 v(xcore.xword5.xcell13_db)={vdd} v(xcore.xword5.xcell14_d)={vdd} v(xcore.xword5.xcell14_db)=0 v(xcore.xword5.xcell15_d)=0 v(xcore.xword5.xcell15_db)={vdd}
 .ic v(xcore.xword6.xcell0_d)={vdd} v(xcore.xword6.xcell0_db)=0 v(xcore.xword6.xcell1_d)={vdd} v(xcore.xword6.xcell1_db)=0 v(xcore.xword6.xcell2_d)={vdd} v(xcore.xword6.xcell2_db)=0 v(xcore.xword6.xcell3_d)=0 v(xcore.xword6.xcell3_db)={vdd}
 + v(xcore.xword6.xcell4_d)={vdd} v(xcore.xword6.xcell4_db)=0 v(xcore.xword6.xcell5_d)={vdd} v(xcore.xword6.xcell5_db)=0 v(xcore.xword6.xcell6_d)={vdd} v(xcore.xword6.xcell6_db)=0 v(xcore.xword6.xcell7_d)=0 v(xcore.xword6.xcell7_db)={vdd}
 + v(xcore.xword6.xcell8_d)={vdd} v(xcore.xword6.xcell8_db)=0 v(xcore.xword6.xcell9_d)={vdd} v(xcore.xword6.xcell9_db)=0 v(xcore.xword6.xcell10_d)={vdd} v(xcore.xword6.xcell10_db)=0 v(xcore.xword6.xcell11_d)=0 v(xcore.xword6.xcell11_db)={vdd}
-+ v(xcore.xword6.xcell12_d)=0 v(xcore.xword6.xcell12_db)={vdd} v(xcore.xword6.xcell13_d)={vdd} v(xcore.xword6.xcell13_db)=0 v(xcore.xword6.xcell14_d)=0 v(xcore.xword6.xcell14_db)={vdd} v(xcore.xword6.xcell15_d)=0 v(xcore.xword6.xcell15_db)={vdd}
++ v(xcore.xword6.xcell12_d)=0 v(xcore.xword6.xcell12_db)={vdd} v(xcore.xword6.xcell13_d)=0 v(xcore.xword6.xcell13_db)={vdd} v(xcore.xword6.xcell14_d)=0 v(xcore.xword6.xcell14_db)={vdd} v(xcore.xword6.xcell15_d)=0 v(xcore.xword6.xcell15_db)={vdd}
 .ic v(xcore.xword7.xcell0_d)={vdd} v(xcore.xword7.xcell0_db)=0 v(xcore.xword7.xcell1_d)={vdd} v(xcore.xword7.xcell1_db)=0 v(xcore.xword7.xcell2_d)={vdd} v(xcore.xword7.xcell2_db)=0 v(xcore.xword7.xcell3_d)=0 v(xcore.xword7.xcell3_db)={vdd}
 + v(xcore.xword7.xcell4_d)={vdd} v(xcore.xword7.xcell4_db)=0 v(xcore.xword7.xcell5_d)={vdd} v(xcore.xword7.xcell5_db)=0 v(xcore.xword7.xcell6_d)={vdd} v(xcore.xword7.xcell6_db)=0 v(xcore.xword7.xcell7_d)=0 v(xcore.xword7.xcell7_db)={vdd}
 + v(xcore.xword7.xcell8_d)={vdd} v(xcore.xword7.xcell8_db)=0 v(xcore.xword7.xcell9_d)={vdd} v(xcore.xword7.xcell9_db)=0 v(xcore.xword7.xcell10_d)={vdd} v(xcore.xword7.xcell10_db)=0 v(xcore.xword7.xcell11_d)=0 v(xcore.xword7.xcell11_db)={vdd}
-+ v(xcore.xword7.xcell12_d)=0 v(xcore.xword7.xcell12_db)={vdd} v(xcore.xword7.xcell13_d)={vdd} v(xcore.xword7.xcell13_db)=0 v(xcore.xword7.xcell14_d)=0 v(xcore.xword7.xcell14_db)={vdd} v(xcore.xword7.xcell15_d)={vdd} v(xcore.xword7.xcell15_db)=0
++ v(xcore.xword7.xcell12_d)=0 v(xcore.xword7.xcell12_db)={vdd} v(xcore.xword7.xcell13_d)=0 v(xcore.xword7.xcell13_db)={vdd} v(xcore.xword7.xcell14_d)=0 v(xcore.xword7.xcell14_db)={vdd} v(xcore.xword7.xcell15_d)={vdd} v(xcore.xword7.xcell15_db)=0
 .ic v(xcore.xword8.xcell0_d)=0 v(xcore.xword8.xcell0_db)={vdd} v(xcore.xword8.xcell1_d)=0 v(xcore.xword8.xcell1_db)={vdd} v(xcore.xword8.xcell2_d)={vdd} v(xcore.xword8.xcell2_db)=0 v(xcore.xword8.xcell3_d)=0 v(xcore.xword8.xcell3_db)={vdd}
 + v(xcore.xword8.xcell4_d)={vdd} v(xcore.xword8.xcell4_db)=0 v(xcore.xword8.xcell5_d)=0 v(xcore.xword8.xcell5_db)={vdd} v(xcore.xword8.xcell6_d)={vdd} v(xcore.xword8.xcell6_db)=0 v(xcore.xword8.xcell7_d)={vdd} v(xcore.xword8.xcell7_db)=0
 + v(xcore.xword8.xcell8_d)=0 v(xcore.xword8.xcell8_db)={vdd} v(xcore.xword8.xcell9_d)={vdd} v(xcore.xword8.xcell9_db)=0 v(xcore.xword8.xcell10_d)={vdd} v(xcore.xword8.xcell10_db)=0 v(xcore.xword8.xcell11_d)=0 v(xcore.xword8.xcell11_db)={vdd}
