@@ -84,7 +84,12 @@ save v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6
 + v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
 + v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7)
 + v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
-tran 20p 420n 0 200p uic
++ v(xcore.xword0.fml) v(xcore.xword1.fml) v(xcore.xword2.fml) v(xcore.xword3.fml) v(xcore.xword4.fml) v(xcore.xword5.fml) v(xcore.xword6.fml) v(xcore.xword7.fml)
++ v(xcore.xword8.fml) v(xcore.xword9.fml) v(xcore.xword10.fml) v(xcore.xword11.fml) v(xcore.xword12.fml) v(xcore.xword13.fml) v(xcore.xword14.fml) v(xcore.xword15.fml)
++ v(xcore.xword0.mml) v(xcore.xword1.mml) v(xcore.xword2.mml) v(xcore.xword3.mml) v(xcore.xword4.mml) v(xcore.xword5.mml) v(xcore.xword6.mml) v(xcore.xword7.mml)
++ v(xcore.xword8.mml) v(xcore.xword9.mml) v(xcore.xword10.mml) v(xcore.xword11.mml) v(xcore.xword12.mml) v(xcore.xword13.mml) v(xcore.xword14.mml) v(xcore.xword15.mml)
++ v(xcore.preb)
+tran 20p 430n 0 200p uic
 set wr_singlescale
 set wr_vecnames
 wrdata array.dat v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6)
@@ -100,6 +105,11 @@ wrdata array.dat v(clk) v(match0) v(match1) v(match2) v(match3) v(match4) v(matc
 + v(xcore.sl8) v(xcore.sl9) v(xcore.sl10) v(xcore.sl11) v(xcore.sl12) v(xcore.sl13) v(xcore.sl14) v(xcore.sl15)
 + v(xcore.slb0) v(xcore.slb1) v(xcore.slb2) v(xcore.slb3) v(xcore.slb4) v(xcore.slb5) v(xcore.slb6) v(xcore.slb7)
 + v(xcore.slb8) v(xcore.slb9) v(xcore.slb10) v(xcore.slb11) v(xcore.slb12) v(xcore.slb13) v(xcore.slb14) v(xcore.slb15)
++ v(xcore.xword0.fml) v(xcore.xword1.fml) v(xcore.xword2.fml) v(xcore.xword3.fml) v(xcore.xword4.fml) v(xcore.xword5.fml) v(xcore.xword6.fml) v(xcore.xword7.fml)
++ v(xcore.xword8.fml) v(xcore.xword9.fml) v(xcore.xword10.fml) v(xcore.xword11.fml) v(xcore.xword12.fml) v(xcore.xword13.fml) v(xcore.xword14.fml) v(xcore.xword15.fml)
++ v(xcore.xword0.mml) v(xcore.xword1.mml) v(xcore.xword2.mml) v(xcore.xword3.mml) v(xcore.xword4.mml) v(xcore.xword5.mml) v(xcore.xword6.mml) v(xcore.xword7.mml)
++ v(xcore.xword8.mml) v(xcore.xword9.mml) v(xcore.xword10.mml) v(xcore.xword11.mml) v(xcore.xword12.mml) v(xcore.xword13.mml) v(xcore.xword14.mml) v(xcore.xword15.mml)
++ v(xcore.preb)
 .endc
 
 .end

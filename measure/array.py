@@ -231,6 +231,67 @@ def stray_word_lines(data, cycles, falls):
     return stray
 
 
+def one_miss_words(cycles):
+    """(cycle, word) for every word that a search misses by exactly one bit."""
+    stored = [None] * WORDS
+    found = []
+    for cycle in cycles:
+        if cycle.write:
+            stored[cycle.addr] = cycle.din
+        elif cycle.search:
+            found += [(cycle, word) for word, value in enumerate(stored)
+                      if value is not None and bin(value ^ cycle.din).count("1") == 1]
+    return found
+
+
+def refill_window(data, cycle, falls):
+    """PRE falling in a search, and PREB falling after it, when the precharge turns on again."""
+    start = falls[cycle.index]
+    stop = falls[cycle.index + 1] if cycle.index + 1 < len(falls) else float(data.time[-1])
+    half = data.at("v(vdd_timing)", start) / 2
+    pre = need(data.crossing("v(xcore.pre)", half, "fall", start, stop), f"PRE fall in cycle {cycle.index}")
+    preb = need(data.crossing("v(xcore.preb)", half, "fall", pre, stop), f"PREB fall after cycle {cycle.index}")
+    return pre, preb
+
+
+def match_delay(data, cycles, falls):
+    """Slowest PRE fall to FML fall, both at VDD/2, over the one-miss words of every search, in seconds."""
+    slowest = None
+    for cycle, word in one_miss_words(cycles):
+        pre, preb = refill_window(data, cycle, falls)
+        half = data.at("v(vdd_array)", pre) / 2
+        fml = need(data.crossing(f"v(xcore.xword{word}.fml)", half, "fall", pre, preb),
+                   f"FML fall of word {word}, missed by one bit in cycle {cycle.index}")
+        if slowest is None or fml - pre > slowest[0]:
+            slowest = (fml - pre, cycle, word)
+    if slowest is None:
+        raise MeasureError("the pattern has no search that misses a word by one bit")
+    delay, cycle, word = slowest
+    print(f"slowest one-bit miss: word {word} in cycle {cycle.index} ({cycle.note}), {delay * 1e9:.3f} ns",
+          file=sys.stderr)
+    return delay
+
+
+def refill_swing(data, cycles, falls):
+    """Largest MML droop over VDD from PRE falling until PREB falls, over every word of the all-miss searches."""
+    misses = [cycle for cycle in cycles if cycle.note == "all_miss"]
+    if not misses:
+        raise MeasureError("the pattern has no all-miss search")
+    worst = None
+    for cycle in misses:
+        if not cycle.search or cycle.match:
+            raise MeasureError(f"cycle {cycle.index} is marked all_miss but is not a search that misses every word")
+        pre, preb = refill_window(data, cycle, falls)
+        vdd = data.at("v(vdd_array)", pre)
+        for word in range(WORDS):
+            droop = (vdd - data.minimum(f"v(xcore.xword{word}.mml)", pre, preb)) / vdd
+            if worst is None or droop > worst[0]:
+                worst = (droop, cycle, word)
+    droop, cycle, word = worst
+    print(f"largest refill swing: word {word} in cycle {cycle.index}, {droop:.4f} VDD", file=sys.stderr)
+    return droop
+
+
 def measure(folder, pattern=PATTERN):
     """Every figure of the bench as {name: value}. Raises MeasureError when one cannot be measured."""
     period, cycles = read_pattern(pattern)
@@ -247,6 +308,8 @@ def measure(folder, pattern=PATTERN):
         eval_latch, wl_latch, sl_pre = gaps(data, cycles, rises, falls)
         figures["stray_wl"] = stray_word_lines(data, cycles, falls)
         capture_swing, latch_close = clocks(data, cycles, rises, falls, period)
+        figures["match_delay_ns"] = match_delay(data, cycles, falls) * 1e9
+        figures["refill_swing_frac"] = refill_swing(data, cycles, falls)
     except waves.WaveError as error:
         raise MeasureError(str(error)) from error
     figures["gap_eval_latch_ns"] = eval_latch * 1e9

@@ -19,6 +19,8 @@ RAMP = 0.1 * NS
 # LATCH opens 1 ns after CLK rises in the synthetic runs; the gaps are counted back from there
 LATCH_OPENS = 1.0 * NS
 CURRENTS = {"array": 10e-6, "sl": 20e-6, "bl": 30e-6, "timing": 40e-6, "io": 50e-6}
+MATCH_DELAY = 1.2 * NS
+REFILL_SWING = 0.55
 
 
 def step(points, when, level):
@@ -27,9 +29,10 @@ def step(points, when, level):
 
 
 def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=None, drop=None, no_eval_fall=None,
-              glitch=None, runt=None, late_latchb=None):
+              glitch=None, runt=None, late_latchb=None, fml_delays=None, no_fml_fall=(), droops=None):
     """Ideal waveforms of the named vectors for a cycle list, with chosen gaps and faults."""
     eval_gaps, wl_gaps, sl_gaps = eval_gaps or {}, wl_gaps or {}, sl_gaps or {}
+    fml_delays, droops = fml_delays or {}, droops or {}
     stop = (len(cycles) + 1) * period
     signals = {"v(clk)": [(0.0, VDD)], "v(xcore.eval)": [(0.0, 0.0)], "v(xcore.latch)": [(0.0, VDD)],
                "v(xcore.latchb)": [(0.0, 0.0)], "v(xcore.pre)": [(0.0, VDD)]}
@@ -39,7 +42,11 @@ def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=
     signals.update({f"v(xcore.wl{word})": [(0.0, 0.0)] for word in range(array.WORDS)})
     for line in ("sl", "slb"):
         signals.update({f"v(xcore.{line}{bit})": [(0.0, 0.0)] for bit in range(array.BITS)})
+    signals["v(xcore.preb)"] = [(0.0, 0.0)]
+    for node in ("fml", "mml"):
+        signals.update({f"v(xcore.xword{word}.{node})": [(0.0, VDD)] for word in range(array.WORDS)})
 
+    stored = [None] * array.WORDS
     for cycle in cycles:
         start, fall, end = cycle.index * period, cycle.index * period + period / 2, (cycle.index + 1) * period
         step(signals["v(clk)"], fall, 0.0)
@@ -71,8 +78,31 @@ def synthetic(cycles, period, eval_gaps=None, wl_gaps=None, sl_gaps=None, wrong=
                 below = end + 0.3 * NS + 0.01 * NS * bit
                 points += [(below - 0.1 * NS, VDD), (below + 0.02 * NS, 0.0)]
                 last = max(last, below)
-            step(signals["v(xcore.pre)"], last + sl_gaps.get(cycle.index, 0.4 * NS), VDD)
+            pre_rise = last + sl_gaps.get(cycle.index, 0.4 * NS)
+            step(signals["v(xcore.pre)"], pre_rise, VDD)
+
+            # PREB rises as CLK falls and falls once PRE is high again
+            step(signals["v(xcore.preb)"], fall + 0.05 * NS, VDD)
+            preb_fall = pre_rise + 0.1 * NS
+            step(signals["v(xcore.preb)"], preb_fall, 0.0)
+            for word, value in enumerate(stored):
+                distance = bin(value ^ cycle.din).count("1")
+                if not distance or (cycle.index, word) in no_fml_fall:
+                    continue
+                delay = fml_delays.get((cycle.index, word), MATCH_DELAY if distance == 1 else 0.6 * NS)
+                fml = signals[f"v(xcore.xword{word}.fml)"]
+                step(fml, fall + 0.2 * NS + delay, 0.0)
+                step(fml, preb_fall + 0.2 * NS, VDD)
+
+            # the MML droops further after the window, as the X nodes and PRE couple it down
+            if cycle.note == "all_miss":
+                for word in range(array.WORDS):
+                    mml = signals[f"v(xcore.xword{word}.mml)"]
+                    step(mml, fall + 1.5 * NS, 0.6 * VDD)
+                    step(mml, pre_rise + 0.05 * NS, (1 - droops.get((cycle.index, word), REFILL_SWING)) * VDD)
+                    step(mml, preb_fall + 0.3 * NS, VDD)
         if cycle.write:
+            stored[cycle.addr] = cycle.din
             name = f"v(xcore.wl{cycle.addr})"
             step(signals[name], fall + 0.6 * NS, VDD)
             step(signals[name], end + LATCH_OPENS - wl_gaps.get(cycle.index, 0.6 * NS), 0.0)
@@ -160,6 +190,62 @@ def test_clean_run_gives_known_figures(tmp_path):
     assert figures["gap_sl_pre_ns"] == pytest.approx(0.4, abs=1e-3)
     assert figures["capture_swing_frac"] == pytest.approx(1.0, abs=1e-3)
     assert figures["latch_close_ns"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_one_bit_misses_of_the_pattern():
+    period, cycles = array.read_pattern(PATTERN)
+    assert [(cycle.index, word) for cycle, word in array.one_miss_words(cycles)] == [(24, 3), (24, 5), (25, 7)]
+
+
+def test_match_delay_and_refill_swing_known_answers(tmp_path):
+    figures = run(tmp_path)
+    assert figures["match_delay_ns"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["refill_swing_frac"] == pytest.approx(0.55, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1.9, 1.4), (1.4, 1.9)])
+def test_slowest_one_bit_miss_in_either_order(tmp_path, first, second):
+    figures = run(tmp_path, fml_delays={(24, 5): first * NS, (25, 7): second * NS})
+    assert figures["match_delay_ns"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_slow_fall_of_a_word_missed_by_several_bits_is_left_out(tmp_path):
+    figures = run(tmp_path, fml_delays={(25, 6): 3.0 * NS})
+    assert figures["match_delay_ns"] == pytest.approx(1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.62, 0.58), (0.58, 0.62)])
+def test_largest_refill_swing_in_either_order(tmp_path, first, second):
+    figures = run(tmp_path, droops={(21, 4): first, (23, 11): second})
+    assert figures["refill_swing_frac"] == pytest.approx(0.62, abs=1e-3)
+
+
+def test_one_bit_miss_without_fml_fall_fails(tmp_path):
+    with pytest.raises(array.MeasureError, match="FML fall of word 7"):
+        run(tmp_path, no_fml_fall={(25, 7)})
+
+
+def test_missing_fml_or_mml_vector_fails(tmp_path):
+    period, cycles = array.read_pattern(PATTERN)
+    for name in ("v(xcore.xword5.fml)", "v(xcore.xword9.mml)", "v(xcore.preb)"):
+        write_run(tmp_path, *synthetic(cycles, period, drop=[name]))
+        with pytest.raises(array.MeasureError):
+            array.measure(tmp_path, PATTERN)
+
+
+def test_pattern_without_one_bit_miss_fails(tmp_path):
+    cut = tmp_path / "cut.txt"
+    cut.write_text("".join(line for line in PATTERN.read_text().splitlines(keepends=True)
+                           if not line.startswith(("24 ", "25 "))).replace("26 1 0 0", "24 1 0 0"))
+    period, cycles = array.read_pattern(cut)
+    write_run(tmp_path, *synthetic(cycles, period))
+    with pytest.raises(array.MeasureError, match="one bit"):
+        array.measure(tmp_path, cut)
+
+
+def test_garbled_search_key_fails():
+    with pytest.raises(array.MeasureError):
+        array.read_pattern(CASES / "array_cycles_garbled.txt")
 
 
 @pytest.mark.parametrize("first, second", [(0.9, 0.6), (0.6, 0.9)])
@@ -257,6 +343,22 @@ def test_generated_files_are_current(tmp_path, monkeypatch):
     array_pattern.main()
     assert (tmp_path / "stimulus.spice").read_text() == (ROOT / "benches" / "array_stimulus.spice").read_text()
     assert (tmp_path / "expected.txt").read_text() == (ROOT / "benches" / "array_expected.txt").read_text()
+
+
+def test_bench_pattern_has_a_worst_column_search():
+    period, cycles = array.read_pattern(ROOT / "benches" / "array_expected.txt")
+    worst = [cycle for cycle in cycles if cycle.note == "worst_column"]
+    assert len(worst) == 1
+    found = [(cycle.index, word) for cycle, word in array.one_miss_words(cycles) if cycle.note == "worst_column"]
+    assert found == [(worst[0].index, array_pattern.WORST_WORD)]
+    assert len(array.one_miss_words(cycles)) >= 16
+
+
+def test_bench_runs_exactly_the_pattern():
+    period, cycles = array.read_pattern(ROOT / "benches" / "array_expected.txt")
+    deck = (ROOT / "benches" / "array.sp").read_text().split()
+    stop = deck[deck.index("tran") + 2]
+    assert stop.endswith("n") and float(stop[:-1]) * NS == pytest.approx(len(cycles) * period)
 
 
 def test_bench_pattern_ends_with_alternating_misses():
