@@ -442,3 +442,17 @@ tt under the load of a sign-off run), and the clean-clone run of
 minutes. The model testbench now runs its three decks side by side, each
 one ngspice thread in a folder of its own, which takes a model run at tt
 from 68 to 33 s with the same figures.
+
+Array run past its time limit on a loaded host
+----------------------------------------------
+
+``signoff sim`` of the array testbench at tt on 29b65f5 stopped at the
+bench's 45-minute limit, with the host at a load average of 7 to 12 on its
+8 cores. A hand copy of the same deck, started two minutes later beside it,
+finished in 41.7 minutes (2,480 s of CPU), where the same bench had taken
+22.5 to 25.4 minutes on a quiet host. The worst-column search and the
+thirty-three FML, MML and PREB probes added one cycle to the 42, which
+accounts for about 2% of the time, so the cause is the host's load on a run
+that already used half of its limit. The solver and step-limit variants of
+the run-time record (Runs outside CI) take the corner to 0.56 to 0.61 of
+that CPU time with the same figures.

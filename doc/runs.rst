@@ -140,3 +140,104 @@ The plan allows 5%. The same probe on the schematic with the plan's wire
 estimates gave 7.9 to 12.7%, and no stack of 0.15 um wide devices got under
 8% (design note on the keeper charge). The open item ``keeper_charge`` stands
 until the keeper's channel charge is kept off the falling MML.
+
+Array testbench on the worst column
+-----------------------------------
+
+The array pattern holds 0 in column 13 of every word, and its worst-column
+search (cycle 35) looks for word 0 with that bit set, so word 0 misses by
+one bit and the other fifteen words mismatch on the same rising search line
+(SL13). The array testbench of commit 29b65f5 ran at tt on the drawn row of
+57e65e2. ``signoff sim signoff/peatag.toml array --corner tt`` stopped at its
+45-minute limit on a host with a load average of 7 to 12, so the figures
+below come from a hand copy of that run's own deck, which adds only ngspice's
+accounting (``.option acct`` and ``rusage all``), run side by side with it
+and post-processed by ``measure.array``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - errors
+     - 0
+   * - stray word-line pulses
+     - 0
+   * - match delay, slowest one-bit miss (ns)
+     - 1.161 (worst-column search)
+   * - refill swing as refilled, worst word (VDD)
+     - 0.582
+   * - power (uW)
+     - 459.8
+   * - words, search lines, bitlines, timing, latches (uW)
+     - 149.4, 166.7, 2.8, 121.9, 19.0
+   * - EVAL falling to LATCH rising, smallest (ns)
+     - 0.788
+   * - word line falling to LATCH rising, smallest (ns)
+     - 0.649
+   * - far search line below 0.2 V to PRE rising, smallest (ns)
+     - 0.275
+
+The seventeen other one-bit misses of the pattern read 1.075 to 1.119 ns, so
+the worst column adds 42 to 86 ps at tt. The word testbench read 1.098 ns at
+tt on 57e65e2. In the worst-column search EVAL crossed VDD/2 0.244 ns after
+PRE and SL13 0.432 ns after PRE. Word 0's FML stayed at VDD for 0.8 ns, then
+crossed VDD/2 at 1.161 ns and 0.1 VDD at 1.456 ns. The fifteen other words,
+each missed in two or more bits, crossed VDD/2 at 0.75 to 1.00 ns. Every FML
+of that search was pulled below ground as PREB fell, to -0.18 V on the words
+missed in several bits and to -0.06 V on word 0, and recovered once the
+precharge conducted.
+
+The refill swing is the same on all sixteen words within 0.0005 VDD in each
+of the six all-miss searches. Up to PRE rising it reads 0.515 VDD. The MML
+then falls as EVAL falls and as PRE and PREB switch, and reaches its lowest
+point (0.502 V) 25 ps before PREB crosses VDD/2, so the figure holds the
+coupling of PREB's own falling edge.
+
+Array run time
+--------------
+
+ngspice's accounting of the hand copy above, and of further copies of the
+same deck that change only the solver or the step limit, all at tt. The
+first ran beside the stopped sign-off run on the loaded host, the others
+later and two at a time on a lighter one, which shows in the load time per
+iteration (48.2 ms against about 42 ms for the same device evaluations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - CPU (s)
+     - Newton iterations
+     - time points (rejected)
+     - load, factor, solve (s)
+     - figures against the first
+   * - default solver, 200 ps step limit (as configured)
+     - 2480
+     - 30,622
+     - 6,178 (944)
+     - 1475, 795, 158
+     - reference
+   * - KLU, 200 ps step limit
+     - 1517
+     - 30,622
+     - 6,178 (944)
+     - 1289, 145, 20
+     - identical to every printed digit
+   * - KLU, 1 ns step limit
+     - 1386
+     - 28,309
+     - 5,398 (946)
+     - 1177, 133, 18
+     - within 0.06% (io supply), gaps within 0.1 ps
+STEP_ROW
+
+Device evaluation takes 60% of the default run and the sparse solver's
+factorisation 32%, which KLU cuts to a fifth. The longer step limit saves 13%
+of the time points in the quiet parts of the cycle. A shorter power window
+was read from the first run's waveforms: the average over the second and
+third all-miss searches is 459.45 uW against 459.77 uW over the second to
+sixth (every group within 0.4%), so three all-miss searches in place of six
+would keep the power figure within 0.1% and save 30 ns of the 430 ns run.
+The reset cycle and the closing idle cycle hold needed data (the settling
+from rest, and the last search's MATCH and gaps).

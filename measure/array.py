@@ -244,7 +244,7 @@ def one_miss_words(cycles):
     return found
 
 
-def refill_window(data, cycle, falls):
+def search_window(data, cycle, falls):
     """PRE falling in a search, and PREB falling after it, when the precharge turns on again."""
     start = falls[cycle.index]
     stop = falls[cycle.index + 1] if cycle.index + 1 < len(falls) else float(data.time[-1])
@@ -258,7 +258,7 @@ def match_delay(data, cycles, falls):
     """Slowest PRE fall to FML fall, both at VDD/2, over the one-miss words of every search, in seconds."""
     slowest = None
     for cycle, word in one_miss_words(cycles):
-        pre, preb = refill_window(data, cycle, falls)
+        pre, preb = search_window(data, cycle, falls)
         half = data.at("v(vdd_array)", pre) / 2
         fml = need(data.crossing(f"v(xcore.xword{word}.fml)", half, "fall", pre, preb),
                    f"FML fall of word {word}, missed by one bit in cycle {cycle.index}")
@@ -281,7 +281,7 @@ def refill_swing(data, cycles, falls):
     for cycle in misses:
         if not cycle.search or cycle.match:
             raise MeasureError(f"cycle {cycle.index} is marked all_miss but is not a search that misses every word")
-        pre, preb = refill_window(data, cycle, falls)
+        pre, preb = search_window(data, cycle, falls)
         vdd = data.at("v(vdd_array)", pre)
         for word in range(WORDS):
             droop = (vdd - data.minimum(f"v(xcore.xword{word}.mml)", pre, preb)) / vdd
