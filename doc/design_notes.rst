@@ -449,10 +449,10 @@ Array run past its time limit on a loaded host
 ``signoff sim`` of the array testbench at tt on 29b65f5 stopped at the
 bench's 45-minute limit, with the host at a load average of 7 to 12 on its
 8 cores. A hand copy of the same deck, started two minutes later beside it,
-finished in 41.7 minutes (2,480 s of CPU), where the same bench had taken
-22.5 to 25.4 minutes on a quiet host. The worst-column search and the
-thirty-three FML, MML and PREB probes added one cycle to the 42, which
-accounts for about 2% of the time, so the cause is the host's load on a run
-that already used half of its limit. The solver and step-limit variants of
-the run-time record (Runs outside CI) take the corner to 0.56 to 0.61 of
-that CPU time with the same figures.
+finished in 41.7 minutes (2,480 s of CPU), and a second ``signoff sim`` at a
+load average of 3 to 6 took 35.4 minutes, where the same bench had taken 22.5
+to 25.4 minutes on a quiet host. The worst-column search adds one cycle to
+the 42 and the bench saves thirty-three more probes, so the host's load is
+the likely cause, on a run that already used half of its limit. The solver
+and step-limit variants of the run-time record (Runs outside CI) take the
+corner to 0.56 to 0.61 of that CPU time with the same figures.

@@ -148,11 +148,11 @@ The array pattern holds 0 in column 13 of every word, and its worst-column
 search (cycle 35) looks for word 0 with that bit set, so word 0 misses by
 one bit and the other fifteen words mismatch on the same rising search line
 (SL13). The array testbench of commit 29b65f5 ran at tt on the drawn row of
-57e65e2. ``signoff sim signoff/peatag.toml array --corner tt`` stopped at its
-45-minute limit on a host with a load average of 7 to 12, so the figures
-below come from a hand copy of that run's own deck, which adds only ngspice's
-accounting (``.option acct`` and ``rusage all``), run side by side with it
-and post-processed by ``measure.array``.
+57e65e2 (``signoff sim signoff/peatag.toml array --corner tt``). A first
+such run stopped at the bench's 45-minute limit on a host at a load average
+of 7 to 12, and the second took 35.4 minutes. A hand copy of the same deck
+that adds only ngspice's accounting (``.option acct`` and ``rusage all``)
+gave the same figures to every printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +230,18 @@ iteration (48.2 ms against about 42 ms for the same device evaluations).
      - 5,398 (946)
      - 1177, 133, 18
      - within 0.06% (io supply), gaps within 0.1 ps
-STEP_ROW
+   * - default solver, 1 ns step limit
+     - 2005
+     - 28,309
+     - 5,398 (946)
+     - 1236, 604, 114
+     - as the row above
 
 Device evaluation takes 60% of the default run and the sparse solver's
 factorisation 32%, which KLU cuts to a fifth. The longer step limit saves 13%
-of the time points in the quiet parts of the cycle. A shorter power window
+of the time points and 8% of the iterations in the quiet parts of the cycle.
+Beside the second sign-off run (2,124 s, default solver), the copy with the
+1 ns step limit alone took 2,005 s. A shorter power window
 was read from the first run's waveforms: the average over the second and
 third all-miss searches is 459.45 uW against 459.77 uW over the second to
 sixth (every group within 0.4%), so three all-miss searches in place of six
