@@ -455,4 +455,5 @@ to 25.4 minutes on a quiet host. The worst-column search adds one cycle to
 the 42 and the bench saves thirty-three more probes, so the host's load is
 the likely cause, on a run that already used half of its limit. The solver
 and step-limit variants of the run-time record (Runs outside CI) take the
-corner to 0.56 to 0.61 of that CPU time with the same figures.
+corner to 0.56 to 0.61 of that CPU time (about 0.62 to 0.68 at equal load)
+with the same figures.
