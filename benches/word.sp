@@ -13,7 +13,7 @@ xclk clk clk_src vbench 0 sg13g2_buf_2
 
 * operation controls
 * SEARCH gates the capture pulse, so it stays high until the last search's capture has closed.
-vsearch search_src 0 pwl(0 0 32n 0 32.1n {vdd} 114n {vdd} 114.1n 0)
+vsearch search_src 0 pwl(0 0 22n 0 22.1n {vdd} 104n {vdd} 104.1n 0)
 vwrite write_src 0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
 xsearch search search_src vbench 0 sg13g2_buf_1
 vreset reset_src 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -26,104 +26,106 @@ xtiming clk search write pre preb eval wen wlen capture captureb capturem captur
 xwl wl wlen vdd 0 sg13g2_buf_4
 
 * key and write data, pattern 0xa5c3 written after its complement
-vkey0 key0_src 0 pwl(0 0 12n 0 12.1n {vdd} 42n {vdd} 42.1n 0 52n 0 52.1n {vdd} 82n {vdd} 82.1n 0 112n 0 112.1n {vdd})
-vkey1 key1_src 0 pwl(0 0 12n 0 12.1n {vdd} 102n {vdd} 102.1n 0 112n 0 112.1n {vdd})
-vkey2 key2_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-vkey3 key3_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-vkey4 key4_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 52n 0 52.1n {vdd} 62n {vdd} 62.1n 0 92n 0 92.1n {vdd} 112n {vdd} 112.1n 0)
-vkey5 key5_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-vkey6 key6_src 0 pwl(0 0 12n 0 12.1n {vdd} 102n {vdd} 102.1n 0 112n 0 112.1n {vdd})
-vkey7 key7_src 0 pwl(0 0 12n 0 12.1n {vdd} 102n {vdd} 102.1n 0 112n 0 112.1n {vdd})
-vkey8 key8_src 0 pwl(0 0 12n 0 12.1n {vdd} 62n {vdd} 62.1n 0 72n 0 72.1n {vdd} 82n {vdd} 82.1n 0 112n 0 112.1n {vdd})
-vkey9 key9_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-vkey10 key10_src 0 pwl(0 0 12n 0 12.1n {vdd} 102n {vdd} 102.1n 0 112n 0 112.1n {vdd})
-vkey11 key11_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-vkey12 key12_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 72n 0 72.1n {vdd} 82n {vdd} 82.1n 0 92n 0 92.1n {vdd} 112n {vdd} 112.1n 0)
-vkey13 key13_src 0 pwl(0 0 12n 0 12.1n {vdd} 102n {vdd} 102.1n 0 112n 0 112.1n {vdd})
-vkey14 key14_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-vkey15 key15_src 0 pwl(0 0 12n 0 12.1n {vdd} 102n {vdd} 102.1n 0 112n 0 112.1n {vdd})
-xkey0 key0 key0_src vbench 0 sg13g2_buf_1
-xkey1 key1 key1_src vbench 0 sg13g2_buf_1
-xkey2 key2 key2_src vbench 0 sg13g2_buf_1
-xkey3 key3 key3_src vbench 0 sg13g2_buf_1
-xkey4 key4 key4_src vbench 0 sg13g2_buf_1
-xkey5 key5 key5_src vbench 0 sg13g2_buf_1
-xkey6 key6 key6_src vbench 0 sg13g2_buf_1
-xkey7 key7 key7_src vbench 0 sg13g2_buf_1
-xkey8 key8 key8_src vbench 0 sg13g2_buf_1
-xkey9 key9 key9_src vbench 0 sg13g2_buf_1
-xkey10 key10 key10_src vbench 0 sg13g2_buf_1
-xkey11 key11 key11_src vbench 0 sg13g2_buf_1
-xkey12 key12 key12_src vbench 0 sg13g2_buf_1
-xkey13 key13 key13_src vbench 0 sg13g2_buf_1
-xkey14 key14 key14_src vbench 0 sg13g2_buf_1
-xkey15 key15 key15_src vbench 0 sg13g2_buf_1
+* Each source drives an inverter, as a latch or a driver's last stage does, so it carries the
+* complement of its line.
+vkey0 key0_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 32n 0 32.1n {vdd} 42n {vdd} 42.1n 0 72n 0 72.1n {vdd} 102n {vdd} 102.1n 0)
+vkey1 key1_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 92n 0 92.1n {vdd} 102n {vdd} 102.1n 0)
+vkey2 key2_src 0 pwl(0 0 12n 0 12.1n {vdd} 92n {vdd} 92.1n 0 102n 0 102.1n {vdd})
+vkey3 key3_src 0 pwl(0 0 12n 0 12.1n {vdd} 92n {vdd} 92.1n 0 102n 0 102.1n {vdd})
+vkey4 key4_src 0 pwl(0 0 12n 0 12.1n {vdd} 42n {vdd} 42.1n 0 52n 0 52.1n {vdd} 82n {vdd} 82.1n 0 102n 0 102.1n {vdd})
+vkey5 key5_src 0 pwl(0 0 12n 0 12.1n {vdd} 92n {vdd} 92.1n 0 102n 0 102.1n {vdd})
+vkey6 key6_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 92n 0 92.1n {vdd} 102n {vdd} 102.1n 0)
+vkey7 key7_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 92n 0 92.1n {vdd} 102n {vdd} 102.1n 0)
+vkey8 key8_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 52n 0 52.1n {vdd} 62n {vdd} 62.1n 0 72n 0 72.1n {vdd} 102n {vdd} 102.1n 0)
+vkey9 key9_src 0 pwl(0 0 12n 0 12.1n {vdd} 92n {vdd} 92.1n 0 102n 0 102.1n {vdd})
+vkey10 key10_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 92n 0 92.1n {vdd} 102n {vdd} 102.1n 0)
+vkey11 key11_src 0 pwl(0 0 12n 0 12.1n {vdd} 92n {vdd} 92.1n 0 102n 0 102.1n {vdd})
+vkey12 key12_src 0 pwl(0 0 12n 0 12.1n {vdd} 62n {vdd} 62.1n 0 72n 0 72.1n {vdd} 82n {vdd} 82.1n 0 102n 0 102.1n {vdd})
+vkey13 key13_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 92n 0 92.1n {vdd} 102n {vdd} 102.1n 0)
+vkey14 key14_src 0 pwl(0 0 12n 0 12.1n {vdd} 92n {vdd} 92.1n 0 102n 0 102.1n {vdd})
+vkey15 key15_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 92n 0 92.1n {vdd} 102n {vdd} 102.1n 0)
+xkey0 key0 key0_src vbench 0 sg13g2_inv_1
+xkey1 key1 key1_src vbench 0 sg13g2_inv_1
+xkey2 key2 key2_src vbench 0 sg13g2_inv_1
+xkey3 key3 key3_src vbench 0 sg13g2_inv_1
+xkey4 key4 key4_src vbench 0 sg13g2_inv_1
+xkey5 key5 key5_src vbench 0 sg13g2_inv_1
+xkey6 key6 key6_src vbench 0 sg13g2_inv_1
+xkey7 key7 key7_src vbench 0 sg13g2_inv_1
+xkey8 key8 key8_src vbench 0 sg13g2_inv_1
+xkey9 key9 key9_src vbench 0 sg13g2_inv_1
+xkey10 key10 key10_src vbench 0 sg13g2_inv_1
+xkey11 key11 key11_src vbench 0 sg13g2_inv_1
+xkey12 key12 key12_src vbench 0 sg13g2_inv_1
+xkey13 key13 key13_src vbench 0 sg13g2_inv_1
+xkey14 key14 key14_src vbench 0 sg13g2_inv_1
+xkey15 key15 key15_src vbench 0 sg13g2_inv_1
 
 * bitlines, low outside a write as bl_drv leaves them
-vdata0 data0_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab0 datab0_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata1 data1_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab1 datab1_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata2 data2_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab2 datab2_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata3 data3_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab3 datab3_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata4 data4_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab4 datab4_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata5 data5_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab5 datab5_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata6 data6_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab6 datab6_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata7 data7_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab7 datab7_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata8 data8_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab8 datab8_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata9 data9_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab9 datab9_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata10 data10_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab10 datab10_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata11 data11_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab11 datab11_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata12 data12_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab12 datab12_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata13 data13_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab13 datab13_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdata14 data14_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-vdatab14 datab14_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdata15 data15_src 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vdatab15 datab15_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
-xbl0 bl0 data0_src vbench 0 sg13g2_buf_4
-xblb0 blb0 datab0_src vbench 0 sg13g2_buf_4
-xbl1 bl1 data1_src vbench 0 sg13g2_buf_4
-xblb1 blb1 datab1_src vbench 0 sg13g2_buf_4
-xbl2 bl2 data2_src vbench 0 sg13g2_buf_4
-xblb2 blb2 datab2_src vbench 0 sg13g2_buf_4
-xbl3 bl3 data3_src vbench 0 sg13g2_buf_4
-xblb3 blb3 datab3_src vbench 0 sg13g2_buf_4
-xbl4 bl4 data4_src vbench 0 sg13g2_buf_4
-xblb4 blb4 datab4_src vbench 0 sg13g2_buf_4
-xbl5 bl5 data5_src vbench 0 sg13g2_buf_4
-xblb5 blb5 datab5_src vbench 0 sg13g2_buf_4
-xbl6 bl6 data6_src vbench 0 sg13g2_buf_4
-xblb6 blb6 datab6_src vbench 0 sg13g2_buf_4
-xbl7 bl7 data7_src vbench 0 sg13g2_buf_4
-xblb7 blb7 datab7_src vbench 0 sg13g2_buf_4
-xbl8 bl8 data8_src vbench 0 sg13g2_buf_4
-xblb8 blb8 datab8_src vbench 0 sg13g2_buf_4
-xbl9 bl9 data9_src vbench 0 sg13g2_buf_4
-xblb9 blb9 datab9_src vbench 0 sg13g2_buf_4
-xbl10 bl10 data10_src vbench 0 sg13g2_buf_4
-xblb10 blb10 datab10_src vbench 0 sg13g2_buf_4
-xbl11 bl11 data11_src vbench 0 sg13g2_buf_4
-xblb11 blb11 datab11_src vbench 0 sg13g2_buf_4
-xbl12 bl12 data12_src vbench 0 sg13g2_buf_4
-xblb12 blb12 datab12_src vbench 0 sg13g2_buf_4
-xbl13 bl13 data13_src vbench 0 sg13g2_buf_4
-xblb13 blb13 datab13_src vbench 0 sg13g2_buf_4
-xbl14 bl14 data14_src vbench 0 sg13g2_buf_4
-xblb14 blb14 datab14_src vbench 0 sg13g2_buf_4
-xbl15 bl15 data15_src vbench 0 sg13g2_buf_4
-xblb15 blb15 datab15_src vbench 0 sg13g2_buf_4
+vdata0 data0_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab0 datab0_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata1 data1_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab1 datab1_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata2 data2_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab2 datab2_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata3 data3_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab3 datab3_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata4 data4_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab4 datab4_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata5 data5_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab5 datab5_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata6 data6_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab6 datab6_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata7 data7_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab7 datab7_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata8 data8_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab8 datab8_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata9 data9_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab9 datab9_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata10 data10_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab10 datab10_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata11 data11_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab11 datab11_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata12 data12_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab12 datab12_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata13 data13_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab13 datab13_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdata14 data14_src 0 pwl(0 0 12n 0 12.1n {vdd})
+vdatab14 datab14_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdata15 data15_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+vdatab15 datab15_src 0 pwl(0 0 12n 0 12.1n {vdd})
+xbl0 bl0 data0_src vbench 0 sg13g2_inv_4
+xblb0 blb0 datab0_src vbench 0 sg13g2_inv_4
+xbl1 bl1 data1_src vbench 0 sg13g2_inv_4
+xblb1 blb1 datab1_src vbench 0 sg13g2_inv_4
+xbl2 bl2 data2_src vbench 0 sg13g2_inv_4
+xblb2 blb2 datab2_src vbench 0 sg13g2_inv_4
+xbl3 bl3 data3_src vbench 0 sg13g2_inv_4
+xblb3 blb3 datab3_src vbench 0 sg13g2_inv_4
+xbl4 bl4 data4_src vbench 0 sg13g2_inv_4
+xblb4 blb4 datab4_src vbench 0 sg13g2_inv_4
+xbl5 bl5 data5_src vbench 0 sg13g2_inv_4
+xblb5 blb5 datab5_src vbench 0 sg13g2_inv_4
+xbl6 bl6 data6_src vbench 0 sg13g2_inv_4
+xblb6 blb6 datab6_src vbench 0 sg13g2_inv_4
+xbl7 bl7 data7_src vbench 0 sg13g2_inv_4
+xblb7 blb7 datab7_src vbench 0 sg13g2_inv_4
+xbl8 bl8 data8_src vbench 0 sg13g2_inv_4
+xblb8 blb8 datab8_src vbench 0 sg13g2_inv_4
+xbl9 bl9 data9_src vbench 0 sg13g2_inv_4
+xblb9 blb9 datab9_src vbench 0 sg13g2_inv_4
+xbl10 bl10 data10_src vbench 0 sg13g2_inv_4
+xblb10 blb10 datab10_src vbench 0 sg13g2_inv_4
+xbl11 bl11 data11_src vbench 0 sg13g2_inv_4
+xblb11 blb11 datab11_src vbench 0 sg13g2_inv_4
+xbl12 bl12 data12_src vbench 0 sg13g2_inv_4
+xblb12 blb12 datab12_src vbench 0 sg13g2_inv_4
+xbl13 bl13 data13_src vbench 0 sg13g2_inv_4
+xblb13 blb13 datab13_src vbench 0 sg13g2_inv_4
+xbl14 bl14 data14_src vbench 0 sg13g2_inv_4
+xblb14 blb14 datab14_src vbench 0 sg13g2_inv_4
+xbl15 bl15 data15_src vbench 0 sg13g2_inv_4
+xblb15 blb15 datab15_src vbench 0 sg13g2_inv_4
 
 * search-line drivers
 xdrv0 key0 eval sl0 slb0 vdd 0 sl_drv
@@ -157,21 +159,12 @@ xword
 * CAPTUREM and CAPTUREMB. The SEARCHQ latch loads CAPTURE and CAPTUREB as in the array.
 xcapture miss capturem capturemb rst_n missq vdd 0 capture_latch
 xmatch match missq vdd vdd 0 sg13g2_nor2b_1 ; MATCH gate of the array, SEARCHQG high
-xcapture1 vdd capturem capturemb rst_n missq1 vdd 0 capture_latch
-xcapture2 vdd capturem capturemb rst_n missq2 vdd 0 capture_latch
-xcapture3 vdd capturem capturemb rst_n missq3 vdd 0 capture_latch
-xcapture4 vdd capturem capturemb rst_n missq4 vdd 0 capture_latch
-xcapture5 vdd capturem capturemb rst_n missq5 vdd 0 capture_latch
-xcapture6 vdd capturem capturemb rst_n missq6 vdd 0 capture_latch
-xcapture7 vdd capturem capturemb rst_n missq7 vdd 0 capture_latch
-xcapture8 vdd capturem capturemb rst_n missq8 vdd 0 capture_latch
-xcapture9 vdd capturem capturemb rst_n missq9 vdd 0 capture_latch
-xcapture10 vdd capturem capturemb rst_n missq10 vdd 0 capture_latch
-xcapture11 vdd capturem capturemb rst_n missq11 vdd 0 capture_latch
-xcapture12 vdd capturem capturemb rst_n missq12 vdd 0 capture_latch
-xcapture13 vdd capturem capturemb rst_n missq13 vdd 0 capture_latch
-xcapture14 vdd capturem capturemb rst_n missq14 vdd 0 capture_latch
-xcapture15 vdd capturem capturemb rst_n missq15 vdd 0 capture_latch
+* fifteen more latches of the column on CAPTUREM and CAPTUREMB, as their clock gates: D is
+* high, so each load latch holds X and its clocked devices' channels near ground
+xlcapture_n 0 capturem 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=15 ; MIN2
+xlcapture_p 0 capturem 0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=15 ; MFP2
+xlcaptureb_p 0 capturemb 0 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 m=15 ; MIP2
+xlcaptureb_n 0 capturemb 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15 ; MFN2
 xsearchq search capture captureb rst_n searchq vdd 0 capture_latch
 
 * capture wires as in the array: 100 um to the latch column and 38 um along it, and 10 um to
@@ -260,13 +253,13 @@ cwblb15 blb15 0 10.2f
 .ic v(xword.xcell8.d)=0 v(xword.xcell8.db)={vdd} v(xword.xcell9.d)={vdd} v(xword.xcell9.db)=0 v(xword.xcell10.d)=0 v(xword.xcell10.db)={vdd} v(xword.xcell11.d)={vdd} v(xword.xcell11.db)=0
 .ic v(xword.xcell12.d)={vdd} v(xword.xcell12.db)=0 v(xword.xcell13.d)=0 v(xword.xcell13.db)={vdd} v(xword.xcell14.d)={vdd} v(xword.xcell14.db)=0 v(xword.xcell15.d)=0 v(xword.xcell15.db)={vdd}
 
-* searches from the fourth cycle: full match, one miss in each of SML0 to SML3 at bit
+* searches from the third cycle, right after the write: full match, one miss in each of SML0 to SML3 at bit
 * 4s (the cell farthest from its pull-down), SML0 and SML2, all four SMLs, all sixteen bits
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(capturem) v(missq) v(vdd)
-tran 20p 116n 0 200p uic
+tran 20p 106n 0 200p uic
 wrdata word.dat v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(capturem) v(missq) v(vdd)
 .endc
 .end

@@ -50,9 +50,11 @@ xprebgate PREBI SEARCHN CK PRE VDD VSS sg13g2_o21ai_1 ; minimum, one buffer inpu
 xprebbuf PREB PREBI VDD VSS sg13g2_buf_4 ; 33 fF of wire and 32 precharge gates, above 0.95 VDD before PRE is below 0.05 VDD
 
 * evaluate
-* EVAL waits for PRE low and PREB high and falls straight from CK. Each gate is the stronger kit
-* size, because sharp edges keep the ss_cold delay short while the ff_hot gap stays above 0.1 ns.
-xprecheck PREREADYN PRE PREB VDD VSS sg13g2_nand2b_2 ; drives the nor2_2 input
+* EVAL waits for PRE low and PREB high and falls straight from CK. The PRE detector is a
+* minimum inverter and nand, whose delay holds the ss_cold interlock under 0.40 ns and the ff_hot
+* gap above 0.1 ns on the array's PRE and EVAL loads. The inverter switches near VDD/2.
+xpreinv PREN PRE VDD VSS sg13g2_inv_1 ; minimum, one nand input
+xprecheck PREREADYN PREN PREB VDD VSS sg13g2_nand2_1 ; minimum, drives the nor2_2 input
 xevalnor EVALN CK PREREADYN VDD VSS sg13g2_nor2_2 ; drives the buf_8 input
 xevalbuf EVAL EVALN VDD VSS sg13g2_buf_8 ; 32 nand inputs in the search-line drivers and about 100 um of wire
 
