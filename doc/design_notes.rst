@@ -512,3 +512,63 @@ the likely cause, on a run that already used half of its limit. The solver
 and step-limit variants of the run-time record (Runs outside CI) take the
 corner to 0.56 to 0.61 of that CPU time (about 0.62 to 0.68 at equal load)
 with the same figures.
+
+Interlock at its limit on the array's loads
+-------------------------------------------
+
+The word testbench with the array's PRE, PREB and EVAL loads read a PRE to
+EVAL interlock of 0.398 ns at ss_cold on the redrawn row (limit 0.40 ns),
+0.3998 ns for the search that follows a write at once, and 0.4003 ns once its
+key sources drove inverters as the data latches do. The interlock gap at
+ff_hot stood at 0.109 ns against its 0.1 ns. A faster detector gains delay at
+ss_cold but loses about a quarter of the gain in gap at ff_hot, so the two
+rows leave a narrow window. Hand runs of the word testbench at both corners
+gave, for the PRE detector in front of the nor2_2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector
+     - interlock at ss_cold (ns)
+     - gap at ff_hot (ns)
+   * - nand2b_2 (its own inverter on PRE)
+     - 0.400
+     - 0.110
+   * - inv_2 and nand2_2
+     - 0.349
+     - 0.096
+   * - inv_1 and nand2_2
+     - 0.367
+     - 0.106
+   * - inv_2 and nand2_1
+     - 0.370
+     - 0.105
+   * - inv_1 and nand2_1
+     - 0.396
+     - 0.110
+
+The detector is now a minimum inverter and a minimum nand, which keeps 4 ps
+on the interlock and 10 ps on the gap, moves no charge the nand2b_2 did not,
+and shortens the ss_cold match delay by 8 ps. The planted interlock fault now
+feeds PRESET into the inverter and reads a gap of 0.057 ns at ff_hot.
+
+Word testbench run time
+-----------------------
+
+The honest word testbench took 72 s of analysis at ss_cold on one core
+against 47 s for the testbench it replaced, and the sign-off runs it 116
+times (corners, the supply curve, both 50-sample mismatch rows and the
+interlock fault). Nine tenths of the time was device evaluation, over 6,734
+Newton iterations. The fifteen capture latches that only load CAPTUREM and
+CAPTUREMB were 180 of its 1,071 devices and a share of the iterations. They
+are now a lump of their four clock-gate devices (m=15, channels at ground as
+in a latch that holds X low), which took the run to 53 s with the match delay
+within 0.3 ps and the interlock unchanged. The idle cycle between the write
+and the first search is gone, and the key and bitline sources drive kit
+inverters in place of buffers, which took a ``signoff sim`` point at ss_cold
+to 45 s of wall time, model loading included.
+
+A step limit of 1 ns in place of 200 ps took another 9% off, but the capture
+latch then read one search wrong at ss_cold, so the limit stays at 200 ps.
+KLU took 4% off the word testbench with the same figures to every printed
+digit, and about a third off the array testbench.

@@ -209,8 +209,8 @@ hand and found the faults below. Each row says where the fault stands now.
        PRE and FML wires.
      - Fixed. The limiter is gone. The drawn row end holds the precharge,
        the keeper, the FML precharge and inverter under the MIM, and is
-       15.35 um long because neighbouring rows stagger their MIMs. The row is
-       113.15 x 3.0 um.
+       15.35 um long because neighbouring rows stagger their MIMs (17.55 um on
+       the redrawn row of the third revision). The row is 123.35 x 3.0 um.
      - DRC and LVS of peatag_word, and the extracted row in every word and
        array run.
    * - T6
@@ -285,6 +285,105 @@ who had only the specification and the plan, working its cases by hand.
        falling MML.
      - ``make keeper`` at every corner, recorded in Runs outside CI. Open
        item ``keeper_charge``.
+
+Third revision
+--------------
+
+The landed second revision was reviewed as at a design review. Its word
+testbench was rerun with the loads varied and its power split node class by
+node class on copies of the extracted row (W1 to W3). A reviewer who had only
+the specification and the third revision of the plan (honest testbench
+loads, the row redrawn for less wiring, smaller PRE and EVAL buffers, then
+the drawn core) then worked its cases by hand (W4 to W8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 26 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - W1
+     - major
+     - The word testbench's fifteen load words were a transmission gate and
+       a share gate each, the average drawn word, without the drawn X and
+       line wiring. A column in which every word mismatches draws 5.50 fC a
+       line against 3.83 fC, so the ss_cold match delay read 2.20 ns where
+       the worst column gives about 2.5 ns.
+     - The load words are generated from the extraction by make
+       (``make word_loads``), each holding the critical word's pattern, so
+       every miss of the critical word is a miss of all fifteen on the same
+       rising line. The array testbench prints its own match delay.
+     - Honest baseline on the row of 92e20c3: 2.561 ns at ss_cold (Runs
+       outside CI). ``match_delay`` on the word testbench and
+       ``array_match_delay`` on the array testbench at every corner.
+   * - W2
+     - major
+     - PRE, PREB and EVAL carried less load in the word testbench than in
+       the array (PRE 24.5 fF, EVAL 17 fF and PREB about 5 fF short), which
+       hid about 0.02 ns of interlock at ss_cold.
+     - The generated file gives them the array's loads and wires. On those
+       loads the interlock reached its 0.40 ns, and the PRE detector is now
+       a minimum inverter and nand (design note on the interlock).
+     - ``interlock_delay`` and ``interlock_gap`` rows on the word testbench.
+   * - W3
+     - minor
+     - The word testbench read MISS shortly before PRE rose, while the
+       capture latches close earlier, so at 0.95 V it counted one-miss
+       searches as correct that a capture latch holds as matches.
+     - Errors are judged on a capture latch on MISS, clocked by the timing
+       block's CAPTUREM and CAPTUREMB with the column's fifteen other
+       latches as their load.
+     - ``low_supply`` stretch row, which now counts the four one-miss
+       searches at 0.95 V as errors.
+   * - W4
+     - major
+     - PRE on buf_8 and EVAL on buf_4 put the interlock at 0.45 to 0.47 ns
+       at ss_cold on the array's loads.
+     - The buffers stay buf_16 and buf_8.
+     - Interlock rows on the honest word testbench.
+   * - W5
+     - major
+     - With the worst column's loads the match delay could land above the
+       2.25 ns aim, a trimmed search-line driver costs more on the heavier
+       line, and an array pattern without a column in which every other word
+       mismatches never reaches the worst case.
+     - Budget 2.35 ns at ss_cold (aim 2.25 ns). The driver's last stage
+       stays 2.0 um pMOS and 0.55 um nMOS. The array pattern holds 0 in
+       column 13 of every word and searches word 0 with that bit set.
+     - ``match_delay`` and ``array_match_delay`` at every corner.
+   * - W6
+     - major
+     - The array refills the MML from 0.50 V at tt (0.58 VDD) while the
+       word testbench read 0.516 VDD, because the X nodes and PRE couple the
+       MML down after the window. An MML that lost its wire to WL would
+       swing past 0.65 VDD.
+     - The refill swing is read from PRE falling until PREB falls through
+       0.2 VDD. C_MML stays above 51 fF (53.4 fF on the redrawn row, with a
+       5.0 x 1.55 um MIM). The row testbench writes the array word that
+       mismatches the most cells and searches it with the array's all-miss
+       key and its complement.
+     - ``refill_swing`` and ``row_refill_swing`` at every corner, and the
+       array testbench's ``refill_swing_frac``.
+   * - W7
+     - minor
+     - The plan's own measures could not meet a 355 uW budget with the
+       buffers and the driver kept.
+     - Budget at most 375 uW, aim 360 uW. The redrawn row and the 0.8 um
+       pull-downs carry the saving (Power record).
+     - ``power`` row on the array testbench at tt with the group split.
+   * - W8
+     - major
+     - An array corner at the 20-minute aim still takes about 33 minutes on
+       a loaded host, and a flat extracted core in the word testbench would
+       lengthen the 100 mismatch samples two to three times.
+     - KLU on every run of the macro's configuration. The word testbench
+       keeps the single extracted row with generated loads, and its load
+       latches are lumped.
+     - CI wall time and core-minutes printed per configuration. Open item
+       ``array_run_time``.
 
 Cases worked that held
 ----------------------
