@@ -35,14 +35,19 @@ word_schematic: build/peatag_word.spice
 build/peatag_word.spice: $(WORD_LEAVES:%=build/xschem/%.spice) spice/peatag_word.spice
 	cat $^ > $@
 
-# the word bench's fifteen load words, from the extraction of the drawn row
-word_loads: build/word_loads.spice
+# the word bench's fifteen load words, from the extraction of the drawn row, and the model row
+# deck's copy, whose twelve columns outside the one-miss searches give the energy of a miss
+MODEL_ENERGY_BITS := 1,2,3,5,6,7,9,10,11,13,14,15
+word_loads: build/word_loads.spice build/model_loads.spice
 
 build/extracted/peatag_word.spice: build/layout/peatag_word.mag build/peatag_word.spice signoff/peatag_word.toml
 	signoff extract signoff/peatag_word.toml peatag_word
 
 build/word_loads.spice: build/extracted/peatag_word.spice benches/word_loads.py spice/peatag.spice spice/peatag_io.spice
 	python3 -m benches.word_loads $< $@
+
+build/model_loads.spice: build/extracted/peatag_word.spice benches/word_loads.py spice/peatag.spice spice/peatag_io.spice
+	python3 -m benches.word_loads --energy-bits $(MODEL_ENERGY_BITS) $< $@
 
 # extracted wiring of X, the SMLs, the FML and the MML against the row's budget
 word_caps: build/extracted/peatag_word.spice

@@ -5,9 +5,9 @@ Peatag model bench: the drawn word row with its search-line and bitline drivers
 
 * Each block group has its own supply. The four columns whose bit is missed in the one-miss
 * searches carry the word bench's loads, in which the fifteen other words mismatch on the same
-* line, so each line also charges their compare nodes. The other twelve carry the same loads but
+* line, so each line also charges their compare nodes. The other twelve carry the same words but
 * match in those searches, and their drivers' supply gives the line energy of a match and of a
-* drawn mismatched cell.
+* mismatched cell.
 vword vdd_word 0 {vdd}
 vslc vdd_slc 0 {vdd}
 vsl vdd_sl 0 {vdd}
@@ -183,9 +183,11 @@ cwbl15 bl15 0 10.2f
 cwblb15 blb15 0 10.2f
 
 * the other fifteen words of the column, and the array's wires on PRE, PREB and EVAL; their
-* tie-offs sit on a rail of their own
+* tie-offs sit on a rail of their own. The four one-miss columns carry the word bench's loads,
+* the twelve others the same words with their share gates' channels on VDD and X's coupling to
+* its own lines kept, which the array's mismatched cells draw.
 vloads vdd 0 {vdd}
-.include build/word_loads.spice
+.include build/model_loads.spice
 
 * the run starts from rest with the cells holding the complement, which the first write flips
 .ic v(xword.xcell0_d)=0 v(xword.xcell0_db)={vdd} v(xword.xcell1_d)=0 v(xword.xcell1_db)={vdd} v(xword.xcell2_d)={vdd} v(xword.xcell2_db)=0 v(xword.xcell3_d)={vdd} v(xword.xcell3_db)=0

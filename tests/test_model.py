@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -182,3 +183,24 @@ def test_the_model_delay_is_the_sum_of_its_terms(tmp_path):
     model.write_parameters(tmp_path / model.PARAMETERS, dict(terms, t_fml=1.2e-9))
     delay, _ = model.model_delay(model.run_model(str(tmp_path))[0])
     assert delay == pytest.approx(1.95, abs=0.002)
+
+
+def test_row_deck_resets_the_smls_after_the_lines_fall():
+    # the timing block raises PRE 0.85 ns after EVAL falls at tt; an earlier PRE meets compare
+    # nodes still high and drains the MML through the SML resets
+    with open(os.path.join(ROOT, model.ROW_DECK)) as handle:
+        text = handle.read()
+
+    def pulse(name):
+        match = re.search(rf"(?m)^{name} \S+ 0 pulse\(([^)]*)\)", text)
+        assert match, name
+        fields = [float(field.rstrip("n").replace("p", "e-3")) if field != "{vdd}" else None
+                  for field in match[1].split()]
+        delay, rise, _, width = fields[2:6]
+        return delay + rise + width
+
+    eval_fall = pulse("veval")
+    pre_rise = pulse("vpre")
+    preb_fall = pulse("vpreb")
+    assert pre_rise - eval_fall >= 0.8
+    assert preb_fall > pre_rise
