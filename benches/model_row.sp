@@ -20,8 +20,11 @@ vbench vbench 0 {vdd}
 * SML0 to SML3 at bit 4s (the cell farthest from its pull-down), and all sixteen bits
 * The controls follow the timing block's order: PREB high and PRE low before EVAL rises, EVAL low
 * before PRE rises, and PRE high before PREB falls. The cycles start at 4.95 ns.
-vpre pre_src 0 pulse({vdd} 0 35.05n 100p 100p 5.8n 10n)
-vpreb preb_src 0 pulse(0 {vdd} 35n 100p 100p 6.05n 10n)
+* PRE rises 1.25 ns after EVAL falls, and PREB falls 0.25 ns later, as the timing block has them
+* at ss_cold, its slowest corner. An earlier PRE meets compare nodes still high on the falling
+* lines, so the SML resets drain the MML through the share gates, which the array never does.
+vpre pre_src 0 pulse({vdd} 0 35.05n 100p 100p 6.2n 10n)
+vpreb preb_src 0 pulse(0 {vdd} 35n 100p 100p 6.5n 10n)
 veval eval_src 0 pulse(0 {vdd} 35.5n 100p 100p 4.5n 10n)
 vwen wen_src 0 pwl(0 0 15.55n 0 15.65n {vdd} 20.05n {vdd} 20.15n 0 25.55n 0 25.65n {vdd} 30.05n {vdd} 30.15n 0)
 vwln wln_src 0 pwl(0 {vdd} 15.55n {vdd} 15.65n 0 20.05n 0 20.15n {vdd} 25.55n {vdd} 25.65n 0 30.05n 0 30.15n {vdd})

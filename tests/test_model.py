@@ -186,8 +186,8 @@ def test_the_model_delay_is_the_sum_of_its_terms(tmp_path):
 
 
 def test_row_deck_resets_the_smls_after_the_lines_fall():
-    # the timing block raises PRE 0.85 ns after EVAL falls at tt; an earlier PRE meets compare
-    # nodes still high and drains the MML through the SML resets
+    # the timing block raises PRE 1.22 ns after EVAL falls at ss_cold; an earlier PRE meets
+    # compare nodes still high and drains the MML through the SML resets
     with open(os.path.join(ROOT, model.ROW_DECK)) as handle:
         text = handle.read()
 
@@ -202,5 +202,5 @@ def test_row_deck_resets_the_smls_after_the_lines_fall():
     eval_fall = pulse("veval")
     pre_rise = pulse("vpre")
     preb_fall = pulse("vpreb")
-    assert pre_rise - eval_fall >= 0.8
+    assert pre_rise - eval_fall >= 1.2
     assert preb_fall > pre_rise
