@@ -1,8 +1,8 @@
 """Loads of the word bench: the fifteen other words of the critical word's column, from the extracted row.
 
 Run from the project root as `python3 -m benches.word_loads [--energy-bits LIST] [EXTRACTED [OUTPUT]]`,
-after `signoff extract signoff/peatag_word.toml peatag_word`; make does both (make word_loads, and
-make model_loads for the model's row deck).
+after `signoff extract signoff/peatag_word.toml peatag_word`; make word_loads does both, for the word
+bench and for the model's row deck.
 """
 
 import re
@@ -250,9 +250,9 @@ def generate(row_text, array_texts, source=EXTRACTED, pattern=PATTERN, energy_bi
             fields[1], fields[3] = "vdd", "vdd"
             lines[share[0]] = " ".join(fields)
             for line in (f"sl{bit}", f"slb{bit}"):
-                value = sum(value for first, second, value in capacitors if {first, second} == {compare, line})
-                if value > 0:
-                    own[line] = value
+                coupling = sum(value for first, second, value in capacitors if {first, second} == {compare, line})
+                if coupling > 0:
+                    own[line] = coupling
         for net in (node, f"sl{bit}", f"slb{bit}", f"bl{bit}", f"blb{bit}"):
             extracted = compare if net == node else net
             total = wire(capacitors, extracted) - (sum(own.values()) if net == node else own.get(net, 0.0))

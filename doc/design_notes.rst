@@ -452,6 +452,125 @@ search line is counted on both nets, so a load cell is heavier than a drawn
 one and the model now reads high. The model's match delay is 1.288 ns against
 the word testbench's 1.284 ns (0.3%).
 
+Search energy of the model above the array testbench
+----------------------------------------------------
+
+On the redrawn row the timed model gave an all-miss search 4.46 pJ at tt
+(``make model CORNER=tt`` on e51d9ec), where the short power testbench's
+398.2 uW is 3.98 pJ a cycle (``make power`` on 8c929cc). The words read 24%
+high and the search lines 17% high. The model now gives 3.99 pJ
+(``make model CORNER=tt`` on c28b7ca). The groups compare as follows, with
+the toggle term split by the supplies of the timing deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group (pJ a search)
+     - model on e51d9ec
+     - model on c28b7ca
+     - power testbench on 8c929cc
+   * - words
+     - 1.468
+     - 1.249
+     - 1.183
+   * - search lines
+     - 1.604
+     - 1.354
+     - 1.371
+   * - timing block
+     - 1.155
+     - 1.155
+     - 1.210
+   * - latches, capture and their toggles
+     - 0.205
+     - 0.205
+     - 0.190
+   * - bitline drivers
+     - 0.027
+     - 0.027
+     - 0.028
+   * - total
+     - 4.459
+     - 3.989
+     - 3.982
+
+The words were high because the row deck raised PRE 0.35 ns after EVAL
+fell, where the timing block takes 0.85 ns at tt and 1.22 ns at ss_cold.
+On the loaded lines the compare nodes still stood at about 0.5 V as PRE
+rose, so the SML resets drained the MML through the share gates, from 0.75
+to 0.56 V after the window at tt. That cost 8 fJ a word with eight
+mismatched cells and 13 fJ with sixteen, and the all-bits search of the fit
+charged it to the further SMLs. The deck now raises PRE 1.25 ns after
+EVAL falls and drops PREB 0.25 ns later, the timing block's gaps at ss_cold,
+its slowest corner. A miss of all four SMLs then draws 78.5 fJ with 8 or 16
+mismatched cells alike. The delays are measured in the evaluate window and
+did not move.
+
+The search lines were high because a load word's cell drew more than the
+array's. Its share gate has its channel on ground, so a rising X charges a
+full inversion layer, while in a missed word the MML and SML share to 0.7
+to 1.1 V and leave the gate little channel charge. Its coupling from X to
+its own SL and SLB is also lumped to ground on both nets, although X follows
+one of those lines in a miss. Over the 192 mismatched cells of the all-bits
+search (12 drawn, 180 load) a cell drew 4.98 fJ, 4.60 fJ with the coupling
+kept between the nets and 3.02 fJ with the channels on VDD as well. The
+fit's division by the sixteen words of a column is right, and no load cell
+is counted as the row's own, because the load words sit on a supply of
+their own and the model charges each mismatched cell of every word once.
+
+The load generator therefore takes a list of energy bits, in which the
+share gates' channels sit on VDD and the own-line coupling stays between the
+nets. ``make word_loads`` writes the model row deck's copy with the twelve
+columns outside the one-miss searches as energy bits, and the word
+testbench's file is unchanged to the byte. The four one-miss columns keep
+the word testbench's loads, so the model's delays still follow it. The word
+testbench at ss_cold, 1.08 V reads 2.1996 ns and an interlock of 0.39613 ns
+on c28b7ca (``signoff sim`` of the word testbench), unchanged from e51d9ec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, e51d9ec
+     - tt, c28b7ca
+     - ss_cold, e51d9ec
+     - ss_cold, c28b7ca
+   * - md_error_pct
+     - 0.533
+     - 0.533
+     - 0.064
+     - 0.110
+   * - search_energy_pj
+     - 4.459
+     - 3.989
+     - 3.820
+     - 3.079
+   * - write_energy_pj
+     - 1.834
+     - 1.834
+     - 1.449
+     - 1.449
+   * - e_word_miss_pj, e_sml_miss_pj
+     - 0.0514, 0.0135
+     - 0.0504, 0.0092
+     - 0.0411, 0.0172
+     - 0.0366, 0.0069
+   * - e_line_pj, e_cell_pj
+     - 0.0596, 0.0050
+     - 0.0596, 0.0030
+     - 0.0482, 0.0038
+     - 0.0482, 0.0024
+   * - e_timing_search_pj, e_latches_pj, e_capture_pj, e_toggle_pj
+     - 1.155, 0.031, 0.014, 0.012
+     - 1.155, 0.031, 0.014, 0.012
+     - 0.896, 0.023, 0.011, 0.009
+     - 0.896, 0.023, 0.011, 0.009
+
+The words remain 6% above the power testbench, and the latches 8% above it.
+The power testbench's figures come from 8c929cc, before the PRE detector of
+the timing block, and neither it nor the array testbench has been run on
+c28b7ca.
+
 Word testbench lighter than the array
 -------------------------------------
 
