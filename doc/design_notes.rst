@@ -457,8 +457,8 @@ Search energy of the model above the array testbench
 
 On the redrawn row the timed model gave an all-miss search 4.46 pJ at tt
 (``make model CORNER=tt`` on e51d9ec), where the short power testbench's
-398.2 uW is 3.98 pJ a cycle (``make power`` on 8c929cc). The words read 24%
-high and the search lines 17% high. The model now gives 3.99 pJ
+396.8 uW is 3.97 pJ a cycle (``make power`` on c28b7ca, whose macro is that
+of e51d9ec). The words read 24% high and the search lines 17% high. The model now gives 3.99 pJ
 (``make model CORNER=tt`` on c28b7ca). The groups compare as follows, with
 the toggle term split by the supplies of the timing deck.
 
@@ -468,19 +468,19 @@ the toggle term split by the supplies of the timing deck.
    * - group (pJ a search)
      - model on e51d9ec
      - model on c28b7ca
-     - power testbench on 8c929cc
+     - power testbench on c28b7ca
    * - words
      - 1.468
      - 1.249
-     - 1.183
+     - 1.184
    * - search lines
      - 1.604
      - 1.354
-     - 1.371
+     - 1.368
    * - timing block
      - 1.155
      - 1.155
-     - 1.210
+     - 1.198
    * - latches, capture and their toggles
      - 0.205
      - 0.205
@@ -492,7 +492,7 @@ the toggle term split by the supplies of the timing deck.
    * - total
      - 4.459
      - 3.989
-     - 3.982
+     - 3.968
 
 The words were high because the row deck raised PRE 0.35 ns after EVAL
 fell, where the timing block takes 0.85 ns at tt and 1.22 ns at ss_cold.
@@ -566,10 +566,9 @@ on c28b7ca (``signoff sim`` of the word testbench), unchanged from e51d9ec.
      - 0.896, 0.023, 0.011, 0.009
      - 0.896, 0.023, 0.011, 0.009
 
-The words remain 6% above the power testbench, and the latches 8% above it.
-The power testbench's figures come from 8c929cc, before the PRE detector of
-the timing block, and neither it nor the array testbench has been run on
-c28b7ca.
+The words remain 5.5% above the power testbench, the latches 8% above it
+and the timing block 3.6% below it, which this change does not touch. The
+array testbench was not run.
 
 Word testbench lighter than the array
 -------------------------------------
