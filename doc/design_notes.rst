@@ -452,15 +452,16 @@ search line is counted on both nets, so a load cell is heavier than a drawn
 one and the model now reads high. The model's match delay is 1.288 ns against
 the word testbench's 1.284 ns (0.3%).
 
-Search energy of the model above the array testbench
+Search energy of the model above the power testbench
 ----------------------------------------------------
 
 On the redrawn row the timed model gave an all-miss search 4.46 pJ at tt
 (``make model CORNER=tt`` on e51d9ec), where the short power testbench's
 396.8 uW is 3.97 pJ a cycle (``make power`` on c28b7ca, whose macro is that
-of e51d9ec). The words read 24% high and the search lines 17% high. The model now gives 3.99 pJ
-(``make model CORNER=tt`` on c28b7ca). The groups compare as follows, with
-the toggle term split by the supplies of the timing deck.
+of e51d9ec). The words read 24% high and the search lines 17% high. The
+model now gives 3.99 pJ (``make model CORNER=tt`` on c28b7ca). The groups
+compare as follows, with the toggle term split by the supplies of the timing
+deck.
 
 .. list-table::
    :header-rows: 1
@@ -498,9 +499,10 @@ The words were high because the row deck raised PRE 0.35 ns after EVAL
 fell, where the timing block takes 0.85 ns at tt and 1.22 ns at ss_cold.
 On the loaded lines the compare nodes still stood at about 0.5 V as PRE
 rose, so the SML resets drained the MML through the share gates, from 0.75
-to 0.56 V after the window at tt. That cost 8 fJ a word with eight
-mismatched cells and 13 fJ with sixteen, and the all-bits search of the fit
-charged it to the further SMLs. The deck now raises PRE 1.25 ns after
+to 0.56 V after the window at tt. Hand runs of copies of the row deck at tt
+on e51d9ec, with the last search missing 4, 8 or 16 cells over all four
+SMLs, put the cost at 8 fJ a word with eight mismatched cells and 13 fJ with
+sixteen, and the all-bits search of the fit charged it to the further SMLs. The deck now raises PRE 1.25 ns after
 EVAL falls and drops PREB 0.25 ns later, the timing block's gaps at ss_cold,
 its slowest corner. A miss of all four SMLs then draws 78.5 fJ with 8 or 16
 mismatched cells alike. The delays are measured in the evaluate window and
@@ -512,8 +514,9 @@ full inversion layer, while in a missed word the MML and SML share to 0.7
 to 1.1 V and leave the gate little channel charge. Its coupling from X to
 its own SL and SLB is also lumped to ground on both nets, although X follows
 one of those lines in a miss. Over the 192 mismatched cells of the all-bits
-search (12 drawn, 180 load) a cell drew 4.98 fJ, 4.60 fJ with the coupling
-kept between the nets and 3.02 fJ with the channels on VDD as well. The
+search (12 drawn, 180 load) a cell drew 4.98 fJ, and in hand-edited copies
+of the loads 4.60 fJ with the coupling kept between the nets and 3.02 fJ
+with the channels on VDD as well. The
 fit's division by the sixteen words of a column is right, and no load cell
 is counted as the row's own, because the load words sit on a supply of
 their own and the model charges each mismatched cell of every word once.
