@@ -504,7 +504,7 @@ on e51d9ec, with the last search missing 4, 8 or 16 cells over all four
 SMLs, put the cost at 8 fJ a word with eight mismatched cells and 13 fJ with
 sixteen, and the all-bits search of the fit charged it to the further SMLs. The deck now raises PRE 1.25 ns after
 EVAL falls and drops PREB 0.25 ns later, the timing block's gaps at ss_cold,
-its slowest corner. A miss of all four SMLs then draws 78.5 fJ with 8 or 16
+its slowest corner. A miss of all four SMLs then draws about 78 fJ with 8 or 16
 mismatched cells alike. The delays are measured in the evaluate window and
 did not move.
 
