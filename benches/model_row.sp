@@ -5,9 +5,9 @@ Peatag model bench: the drawn word row with its search-line and bitline drivers
 
 * Each block group has its own supply. The four columns whose bit is missed in the one-miss
 * searches carry the word bench's loads, in which the fifteen other words mismatch on the same
-* line, so each line also charges their compare nodes. The other twelve carry the same loads but
+* line, so each line also charges their compare nodes. The other twelve carry the same words but
 * match in those searches, and their drivers' supply gives the line energy of a match and of a
-* drawn mismatched cell.
+* mismatched cell.
 vword vdd_word 0 {vdd}
 vslc vdd_slc 0 {vdd}
 vsl vdd_sl 0 {vdd}
@@ -20,8 +20,11 @@ vbench vbench 0 {vdd}
 * SML0 to SML3 at bit 4s (the cell farthest from its pull-down), and all sixteen bits
 * The controls follow the timing block's order: PREB high and PRE low before EVAL rises, EVAL low
 * before PRE rises, and PRE high before PREB falls. The cycles start at 4.95 ns.
-vpre pre_src 0 pulse({vdd} 0 35.05n 100p 100p 5.3n 10n)
-vpreb preb_src 0 pulse(0 {vdd} 35n 100p 100p 5.75n 10n)
+* PRE rises 1.25 ns after EVAL falls, and PREB falls 0.25 ns later, as the timing block has them
+* at ss_cold, its slowest corner. An earlier PRE meets compare nodes still high on the falling
+* lines, so the SML resets drain the MML through the share gates, which the array never does.
+vpre pre_src 0 pulse({vdd} 0 35.05n 100p 100p 6.2n 10n)
+vpreb preb_src 0 pulse(0 {vdd} 35n 100p 100p 6.5n 10n)
 veval eval_src 0 pulse(0 {vdd} 35.5n 100p 100p 4.5n 10n)
 vwen wen_src 0 pwl(0 0 15.55n 0 15.65n {vdd} 20.05n {vdd} 20.15n 0 25.55n 0 25.65n {vdd} 30.05n {vdd} 30.15n 0)
 vwln wln_src 0 pwl(0 {vdd} 15.55n {vdd} 15.65n 0 20.05n 0 20.15n {vdd} 25.55n {vdd} 25.65n 0 30.05n 0 30.15n {vdd})
@@ -183,9 +186,11 @@ cwbl15 bl15 0 10.2f
 cwblb15 blb15 0 10.2f
 
 * the other fifteen words of the column, and the array's wires on PRE, PREB and EVAL; their
-* tie-offs sit on a rail of their own
+* tie-offs sit on a rail of their own. The four one-miss columns carry the word bench's loads,
+* the twelve others the same words with their share gates' channels on VDD and X's coupling to
+* its own lines kept, which the array's mismatched cells draw.
 vloads vdd 0 {vdd}
-.include build/word_loads.spice
+.include build/model_loads.spice
 
 * the run starts from rest with the cells holding the complement, which the first write flips
 .ic v(xword.xcell0_d)=0 v(xword.xcell0_db)={vdd} v(xword.xcell1_d)=0 v(xword.xcell1_db)={vdd} v(xword.xcell2_d)={vdd} v(xword.xcell2_db)=0 v(xword.xcell3_d)={vdd} v(xword.xcell3_db)=0
