@@ -259,7 +259,7 @@ cwblb15 blb15 0 10.2f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(capturem) v(missq) v(vdd)
-tran 20p 106n 0 200p uic
+tran 20p 106n 0 100p uic
 wrdata word.dat v(clk) v(pre) v(preb) v(eval) v(xword.mml) v(xword.sml0) v(xword.sml1) v(xword.sml2) v(xword.sml3) v(xword.fml) v(miss) v(capturem) v(missq) v(vdd)
 .endc
 .end

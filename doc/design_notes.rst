@@ -690,6 +690,11 @@ inverters in place of buffers, which took a ``signoff sim`` point at ss_cold
 to 45 s of wall time, model loading included.
 
 A step limit of 1 ns in place of 200 ps took another 9% off, but the capture
-latch then read one search wrong at ss_cold, so the limit stays at 200 ps.
+latch then read one search wrong at ss_cold. The limit is now 100 ps, because
+the clean-clone run of .ci/run on 1a29c6f lost mismatch sample 32 at ss_cold
+to 'timestep too small' at 38.5 ns (on node clk, with KLU and with the
+default solver alike), and that sample runs through with a 100 ps limit, with
+gear, or with chgtol at 1e-15. The smaller step is the one that changes no
+model and no tolerance.
 KLU took 4% off the word testbench with the same figures to every printed
 digit, and about a third off the array testbench.

@@ -3,9 +3,7 @@ Runs outside CI
 
 These runs are too long or too special for every landing. Each is a make
 target or a single ``signoff sim`` point, and its result is recorded here with
-the circuits it ran on. The crossings, the tile and the keeper runs ran on the
-circuits of commit 036f55b, which the later commits change only in documents,
-make targets and the open list.
+the circuits it ran on.
 
 Crossings
 ---------
@@ -13,9 +11,10 @@ Crossings
 ``make crossings`` runs the word, row and short power testbenches at the five
 crossings that the sign-off corners leave out, and the array testbench at the
 first two (configurations extra/peatag.toml and extra/peatag_word.toml). Every
-word and array run uses the extracted word row. Every row of the
-specification that applies is met at every crossing. The power row binds at
-tt only, and its figures are printed for reference.
+word and array run uses the extracted word row. The table gives the word and
+row testbenches on the redrawn row of the third revision (commit 02b8f43,
+the honest word testbench with the generated loads and the capture latch).
+Every row of the specification that applies is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -23,68 +22,67 @@ tt only, and its figures are printed for reference.
    * - crossing
      - process, supply, temperature, passives
      - match delay (ns)
-     - refill swing, word (VDD)
-     - refill swing, row (VDD)
+     - refill swing as refilled, word (VDD)
+     - refill swing as refilled, row (VDD)
      - matched FML (VDD)
      - word errors
+     - interlock delay (ns)
      - interlock gap (ns)
-     - power (uW)
    * - ss_hot
      - ss, 1.08 V, 85 C, wcs
-     - 1.93
-     - 0.502
-     - 0.504
-     - 0.997
+     - 1.931
+     - 0.422
+     - 0.426
+     - 1.005
      - 0
-     - 0.259
-     - 364.4
+     - 0.391
+     - 0.254
    * - ff_hot_low
      - ff, 1.08 V, 85 C, bcs
-     - 1.06
-     - 0.533
-     - 0.531
-     - 0.994
+     - 1.053
+     - 0.453
+     - 0.454
+     - 1.004
      - 0
-     - 0.153
-     - 381.9
+     - 0.250
+     - 0.157
    * - ff_cold_high
      - ff, 1.32 V, -40 C, bcs
-     - 0.66
-     - 0.529
-     - 0.530
-     - 0.997
+     - 0.670
+     - 0.453
+     - 0.454
+     - 1.007
      - 0
-     - 0.103
-     - 568.1
+     - 0.164
+     - 0.108
    * - ss_passives_fast
      - ss, 1.08 V, -40 C, bcs
-     - 2.20
-     - 0.491
-     - 0.493
-     - 0.997
+     - 2.200
+     - 0.383
+     - 0.391
+     - 1.004
      - 0
-     - 0.279
-     - 358.8
+     - 0.396
+     - 0.272
    * - ff_passives_slow
      - ff, 1.32 V, 85 C, wcs
-     - 0.75
-     - 0.529
-     - 0.527
-     - 0.996
+     - 0.753
+     - 0.447
+     - 0.447
+     - 1.005
      - 0
-     - 0.108
-     - 583.8
+     - 0.176
+     - 0.110
 
-The array testbench wrote and searched its full pattern without a wrong
-MATCH bit and without a stray word-line pulse at both of its crossings. At
-ss_hot it drew 364.5 uW, and its smallest gaps were 1.20 ns from EVAL falling
-to the input latches opening, 1.02 ns from a word line falling to the latches
-opening and 0.48 ns from the far search line below 0.2 V to PRE rising. At
-ff_hot_low it drew 382.0 uW with gaps of 0.84, 0.72 and 0.37 ns.
-
-The smallest interlock gap of all runs is 0.103 ns at fast and cold with the
-high supply, against the project's own 0.1 ns row. It is the corner where the
-gates are fastest against the PRE and PREB edges, and it holds.
+The smallest interlock gap is 0.108 ns at fast and cold with the high
+supply, where the gates are fastest against the PRE and PREB edges, against
+the project's own 0.1 ns row. The matched FML reads slightly above VDD because
+PREB's rising edge couples into it through the precharge device at the start
+of the window. The short power and array testbenches of the same target were
+stopped before they finished, to keep the machine free for the sign-off run,
+and were not run again on this revision. On the second revision (commit
+036f55b) the array testbench wrote and searched its full pattern without a
+wrong MATCH bit or a stray word-line pulse at ss_hot and ff_hot_low.
 
 Three-row tile
 --------------
@@ -93,7 +91,11 @@ Three-row tile
 row mirrored against its neighbours and the MIMs staggered), checks the tile
 with the kit's DRC and LVS, extracts it and runs the tile testbench at ff_hot.
 The middle row matches, and both neighbours miss in one bit. DRC and LVS
-pass. The middle row's FML stays at 0.982 VDD at the end of the 5 ns window
+pass. On the redrawn row of the third revision (commit 8c929cc) the middle
+row's FML stays at 0.938 VDD at the end of the window against the plan's
+0.9 VDD, its highest SML reaches 0.129 V and its MISS stays at 0.003 VDD. On
+the second revision (commit 036f55b) the middle row's FML stayed at 0.982 VDD
+at the end of the 5 ns window
 (0.981 VDD at its lowest), against 0.7 VDD, both neighbours' MISS rise, the
 middle row's MISS stays at 0.004 VDD, and the highest SML of the middle row
 is 22 mV. A tile of three identical rows, with the MIMs at the same place,
@@ -195,8 +197,10 @@ The planted fault that halves the FML pull-downs (0.4 um on the redrawn row)
 reads 2.498 ns at ss_cold on the word testbench, with the patch applied to a
 copy of 632fc54, whose FML carries the same screens. The fault is meant to
 move the model's match delay over 2.5 ns, so on the faster row it is caught
-by a few picoseconds at best. The macro's sign-off, which runs that fault, was
-not run.
+by a few picoseconds at best on that testbench. On the honest word
+testbench and the model's row deck with the generated loads the same patch
+reads a model match delay of 2.675 ns at ss_cold (``signoff sim`` of the
+model testbench on a patched copy of 677cc8c), so the fault is caught.
 
 Keeper charge
 -------------
