@@ -149,9 +149,14 @@ Characteristics
 ---------------
 
 The figures are from one run of ``signoff run`` on each configuration
-(the run of .ci/run on a clean clone of commit 57e65e2, with an empty HOME). The match-line rows, function and mismatch run on the drawn
-word row as Magic extracts it (capacitance only), with the rest of the macro
-as its schematic and estimated wire loads. The model's rows run the timed
+(the run of .ci/run on a clean clone of commit bf9c927, with an empty HOME).
+The match-line rows, function and mismatch run on the drawn word row as Magic
+extracts it (capacitance only), with the rest of the macro as its schematic
+and estimated wire loads. The word testbench loads the critical word as the
+array's worst column does, with fifteen load words generated from the
+extraction that mismatch on the same rising search line, the array's PRE,
+PREB and EVAL loads, and a capture latch that judges each search. The refill
+swing is read from PRE falling until the MML precharge turns on again. The model's rows run the timed
 model against the same extracted row. Corners: tt is typical at 1.2 V and
 27 C, ss_cold is slow at 1.08 V and -40 C with worst-case wiring, ff_hot is
 fast at 1.32 V and 85 C with best-case wiring, sf_cold is slow nMOS and fast
@@ -169,27 +174,27 @@ pMOS at 1.08 V and -40 C, fs_hot is fast nMOS and slow pMOS at 1.32 V and
      - sf_cold
      - fs_hot
      - source
-   * - match delay, PRE falling to FML at VDD/2, one missed bit, worst SML (ns)
+   * - match delay, PRE falling to FML at VDD/2, one missed bit, worst SML, worst column (ns)
      - at most 2.5
-     - 1.098
-     - 2.204
-     - 0.749
-     - 1.635
-     - 0.911
+     - 1.102
+     - 2.209
+     - 0.746
+     - 1.632
+     - 0.916
      - extracted row
-   * - MML refill swing, all four SMLs missed (VDD)
+   * - MML refill swing as refilled, all four SMLs missed (VDD)
      - at most 0.65
-     - 0.516
-     - 0.477
-     - 0.540
-     - 0.495
-     - 0.532
+     - 0.439
+     - 0.367
+     - 0.459
+     - 0.399
+     - 0.454
      - extracted row
-   * - refill swing, drawn row alone (VDD)
+   * - refill swing as refilled, drawn row alone (VDD)
      - at most 0.65
-     - 0.516
-     - 0.479
-     - 0.538
+     - 0.441
+     - 0.375
+     - 0.459
      -
      -
      - extracted row (row testbench)
@@ -197,7 +202,7 @@ pMOS at 1.08 V and -40 C, fs_hot is fast nMOS and slow pMOS at 1.32 V and
      - at least 0.7 at ff_hot
      -
      -
-     - 0.996
+     - 1.005
      -
      -
      - extracted row
@@ -220,14 +225,14 @@ pMOS at 1.08 V and -40 C, fs_hot is fast nMOS and slow pMOS at 1.32 V and
    * - mismatch, 50 samples: lowest matched FML (VDD)
      - at least 0.6
      -
-     - 0.995
-     - 0.995
+     - 1.005
+     - 1.003
      -
      -
      - extracted row
    * - supply power, all-miss searches at 100 MHz, key alternating (uW)
      - at most 400 at tt
-     - 459.8 (not met)
+     - 397.1
      -
      -
      -
@@ -235,11 +240,11 @@ pMOS at 1.08 V and -40 C, fs_hot is fast nMOS and slow pMOS at 1.32 V and
      - extracted row, rest of the macro schematic
    * - model match delay against transistors (%)
      - at most 15
-     - 0.92
-     - 0.47
-     - 0.52
-     - 0.59
-     - 1.34
+     - 0.65
+     - 0.33
+     - 0.40
+     - 0.63
+     - 0.27
      - model against extracted row
    * - self-test controller testbench, failed checks
      - 0
@@ -284,7 +289,7 @@ pMOS at 1.08 V and -40 C, fs_hot is fast nMOS and slow pMOS at 1.32 V and
    * - stretch: match delay (ns)
      - at most 2.0 at ss_cold
      -
-     - 2.204 (not met)
+     - 2.209 (not met)
      -
      -
      -
@@ -309,48 +314,57 @@ The project adds rows of its own, with the same sources.
      - 0
      - 0
      - 0
+   * - match delay of the array testbench, slowest one-bit miss of its pattern (ns)
+     - at most 2.5
+     - 1.021
+     - 2.066
+     - 0.696
+     - 1.513
+     - 0.845
    * - PRE low and PREB high to EVAL leaving ground, smallest gap (ns)
      - at least 0.1
      - 0.158
-     - 0.279
-     - 0.108
-     - 0.192
-     - 0.138
+     - 0.271
+     - 0.110
+     - 0.204
+     - 0.137
    * - PRE falling to EVAL rising (ns)
      - at most 0.40 at ss_cold
      -
-     - 0.381
+     - 0.387
      -
      -
      -
    * - match delay of the timed model (ns)
      - at most 2.5
-     - 1.108
-     - 2.214
-     - 0.753
-     - 1.645
-     - 0.923
+     - 1.109
+     - 2.202
+     - 0.749
+     - 1.622
+     - 0.918
 
 
-The power row is not met. Its three recorded attempts and the split by
-group are in the Power record. The 50-sample mismatch runs give zero errors
-at ss_cold and ff_hot with the lowest matched FML at 0.995 VDD. The match
-delay at ss_cold against supply is 4.15 ns at 0.95 V, 3.15 ns at 1.0 V,
-2.20 ns at 1.08 V, 1.48 ns at 1.2 V and 1.11 ns at 1.32 V (a stretch row of
-the project's own, which gates nothing). The three planted faults of this
-configuration (an interlock gate that senses PRE ahead of its buffer, FML
-pull-downs drawn at half width, a slip in the controller's neighbour walk)
-were each caught in that run, and the word row's planted layout fault (an SML
-reset via left out) was caught by LVS.
+The power row is met at tt with 397.1 uW, and its four recorded
+attempts and the split by group are in the Power record. The 50-sample
+mismatch runs give zero errors at ss_cold and ff_hot with the lowest matched
+FML at 1.003 VDD. The match delay at ss_cold against supply is
+4.07 ns at 0.95 V, 3.15 ns at 1.0 V, 2.21 ns at 1.08 V, 1.50 ns at 1.2 V and
+1.12 ns at 1.32 V (a stretch row of the project's own, which gates nothing).
+At 0.95 V the capture latch holds every search right. The three planted
+faults of this configuration (an interlock gate that senses PRE ahead of its
+buffer, FML pull-downs drawn at half width, a slip in the controller's
+neighbour walk) were each caught in that run, and the word row's planted
+layout fault (an SML reset via left out) was caught by LVS.
 
 Energy and area
 ---------------
 
 The timed model takes its energy terms from block simulations of the
 timing block and of the drawn row with its drivers at each corner (model
-testbench, same run). A search is the mean over six all-miss searches with
-the key alternating between complements, and a write is one word written
-with new data.
+testbench, same run). A search is the mean over the all-miss searches of
+the model's testbench with the key alternating between complements, and a
+write is one word written with new data. The last column gives the array
+testbench's all-miss supply power over the 100 MHz clock.
 
 .. list-table::
    :header-rows: 1
@@ -358,26 +372,31 @@ with new data.
    * - corner
      - energy a search, all words missed (pJ)
      - energy a write (pJ)
+     - array testbench, all-miss power over 100 MHz (pJ)
    * - tt
-     - 4.25
-     - 1.58
+     - 3.99
+     - 1.83
+     - 3.97
    * - ss_cold
-     - 3.44
-     - 1.24
+     - 3.08
+     - 1.45
+     - 3.06
    * - ff_hot
-     - 5.35
-     - 2.03
+     - 5.02
+     - 2.34
+     - 5.06
    * - sf_cold
-     - 3.44
-     - 1.29
+     - 3.16
+     - 1.50
+     - 3.14
    * - fs_hot
-     - 5.24
-     - 1.95
+     - 4.90
+     - 2.25
+     - 4.90
 
 
-The model's all-miss search energy at tt is about 8% below the array
-testbench's power at 100 MHz, almost all of it in the search lines (Design
-notes, Search energy of the model below the array testbench).
+The model's all-miss search energy at tt is within 0.4% of the array testbench's
+(Design notes, Search energy of the model above the power testbench).
 
 .. list-table::
    :header-rows: 1
@@ -386,16 +405,16 @@ notes, Search energy of the model below the array testbench).
      - size
      - source
    * - word row, pitch in the array
-     - 113.15 x 3.0 um (339.5 um2)
+     - 123.35 x 3.0 um (370.1 um2)
      - drawn row, DRC clean, LVS match
    * - word row, bounding box of every layer
-     - 113.15 x 3.58 um (405.1 um2), rails and wells shared with the neighbours
+     - 123.35 x 3.58 um (441.6 um2), rails and wells shared with the neighbours
      - sign-off of the drawn row
    * - cell
-     - 5.5 x 3.0 um, four cells a segment, 2.45 um gap after each segment
+     - 6.0 x 3.0 um, four cells a segment, 2.45 um gap after each segment
      - drawn row
    * - row end (precharge, keeper, MIM capacitor, FML inverter)
-     - 15.35 x 3.0 um
+     - 17.55 x 3.0 um, MIM 5.0 x 1.55 um
      - drawn row
    * - self-test controller
      - 178.08 x 173.88 um core (1,024 cells)

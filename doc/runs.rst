@@ -207,10 +207,11 @@ Keeper charge
 
 ``make keeper`` probes the MISS-gated keeper over the all-miss searches of
 the word testbench at every corner. The probe finds the keeper by its
-connections, so it runs the row's schematic, which carries no row wiring.
-The share is the charge that the keeper gives the MML from PRE falling to
-MISS rising, over the refill charge after PRE rises, worse of the two
-all-miss searches.
+connections, so it runs the row's schematic, which carries no row wiring,
+with the generated load words of the worst column. The share is the charge
+that the keeper gives the MML from PRE falling to MISS rising, over the
+refill charge after PRE rises, worse of the two all-miss searches (commit
+02b8f43, the four-SML search in each case).
 
 .. list-table::
    :header-rows: 1
@@ -220,30 +221,31 @@ all-miss searches.
      - refill charge (fC)
      - share
    * - tt
-     - 1.31
-     - 11.4
-     - 11.5%
+     - 1.11
+     - 11.1
+     - 10.0%
    * - ss_cold
-     - 1.42
-     - 10.0
-     - 14.2%
+     - 1.05
+     - 9.8
+     - 10.8%
    * - ff_hot
-     - 1.39
+     - 1.31
      - 13.1
-     - 10.6%
+     - 10.0%
    * - sf_cold
-     - 1.42
-     - 9.6
-     - 14.7%
+     - 1.07
+     - 9.5
+     - 11.3%
    * - fs_hot
-     - 1.36
-     - 13.3
-     - 10.3%
+     - 1.38
+     - 13.2
+     - 10.5%
 
-The plan allows 5%. The same probe on the schematic with the plan's wire
-estimates gave 7.9 to 12.7%, and no stack of 0.15 um wide devices got under
-8% (design note on the keeper charge). The open item ``keeper_charge`` stands
-until the keeper's channel charge is kept off the falling MML.
+The plan allows 5%. On the second revision's testbench the same probe gave
+10.3 to 14.7%, and on the schematic with the plan's wire estimates 7.9 to
+12.7%, and no stack of 0.15 um wide devices got under 8% (design note on the
+keeper charge). The open item ``keeper_charge`` stands until the keeper's
+channel charge is kept off the falling MML.
 
 Word testbench before the redraw
 --------------------------------
@@ -488,3 +490,8 @@ sixth (every group within 0.4%), so three all-miss searches in place of six
 would keep the power figure within 0.1% and save 30 ns of the 430 ns run.
 The reset cycle and the closing idle cycle hold needed data (the settling
 from rest, and the last search's MATCH and gaps).
+
+In the clean-clone run of .ci/run on bf9c927, with KLU on every run of the
+macro's configuration, the five array corners took 25.3 to 27.3 minutes each
+beside the word testbench's 116 runs, and the whole run 41.8 minutes and
+291.5 core-minutes for signoff/peatag.toml (open item ``array_run_time``).

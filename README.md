@@ -39,62 +39,66 @@ Every device is sg13_lv at 1.2 V, and every figure is untrimmed.
 The match-line rows, function and mismatch are judged on the drawn word row:
 every word and array run simulates the row as Magic extracts it
 (capacitance only), and the rest of the macro as its schematic with estimated
-wire loads. The timed model takes its delays and energy from block
-simulations at the same corner and is compared with the extracted word. The
-figures below are read from the run folders of a run of `.ci/run` on a clean
-clone of commit 57e65e2 with an empty HOME, whose circuits, benches, model,
-logic and measurement code are those of this commit. A row marked open stands
-in `signoff/pending`.
+wire loads. The word testbench loads the critical word as the array's worst
+column does: fifteen load words generated from the extraction, each
+mismatching on the same rising search line, the array's PRE, PREB and EVAL
+loads, and a capture latch that judges every search. The timed model takes
+its delays and energy from block simulations at the same corner and is
+compared with the extracted word. The figures below are read from the run
+folders of a run of `.ci/run` on a clean clone of commit bf9c927 with an
+empty HOME. A row marked open stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | source | status |
 |---|---|---|---|---|---|---|---|---|
-| match delay (ns) | at most 2.5 | 1.098 | 2.204 | 0.749 | 1.635 | 0.911 | extracted row | met |
-| refill swing, all four SMLs missed, word (VDD) | at most 0.65 | 0.516 | 0.477 | 0.540 | 0.495 | 0.532 | extracted row | met |
-| refill swing, row alone (VDD) | at most 0.65 | 0.516 | 0.479 | 0.538 | | | extracted row | met |
-| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot | | | 0.996 | | | extracted row | met |
-| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
-| mismatch run of the word, 50 samples | 0 errors, FML at least 0.6 VDD | | 0 errors, lowest FML 0.995 VDD | 0 errors, lowest FML 0.995 VDD | | | extracted row | met |
-| supply power, all-miss, key alternating (uW) | at most 400 at tt | 459.8 | | | | | extracted row | not met, open |
-| model match delay against transistors (%) | at most 15 | 0.92 | 0.47 | 0.52 | 0.59 | 1.34 | model against extracted row | met |
+| match delay, word testbench, worst column (ns) | at most 2.5 | 1.102 | 2.209 | 0.746 | 1.632 | 0.916 | extracted row | met |
+| match delay, array testbench, slowest one-bit miss (ns, project row) | at most 2.5 | 1.021 | 2.066 | 0.696 | 1.513 | 0.845 | extracted row in every word | met |
+| refill swing as refilled, all four SMLs missed, word (VDD) | at most 0.65 | 0.439 | 0.367 | 0.459 | 0.399 | 0.454 | extracted row | met |
+| refill swing as refilled, row alone (VDD) | at most 0.65 | 0.441 | 0.375 | 0.459 |  |  | extracted row | met |
+| matched FML at the end of the window (VDD) | at least 0.7 at ff_hot |  |  | 1.005 |  |  | extracted row | met |
+| array errors, 16 x 16 write and search at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | extracted row in every word | met |
+| mismatch run of the word, 50 samples | 0 errors, FML at least 0.6 VDD | | 0 errors in 50, lowest FML 1.005 VDD | 0 errors in 50, lowest FML 1.003 VDD | | | extracted row | met |
+| supply power, all-miss, key alternating (uW) | at most 400 at tt | 397.1 |  |  |  |  | extracted row in every word | met |
+| model match delay against transistors (%) | at most 15 | 0.65 | 0.33 | 0.40 | 0.63 | 0.27 | model against extracted row | met |
 | self-test testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | model and controller RTL | met |
 | self-test controller worst slack (ns), violations | at least 0, 0 | 0.155, 0 | | | | | routed layout, stock flow | met |
-| stray word-line pulses, inputs only inside the setup and hold window (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row | met |
-| PRE to EVAL gap (ns, project row) | at least 0.1 | 0.158 | 0.279 | 0.108 | 0.192 | 0.138 | extracted row | met |
-| PRE to EVAL interlock (ns, project row) | at most 0.40 at ss_cold | | 0.381 | | | | extracted row | met |
-| model match delay (ns, project row) | at most 2.5 | 1.108 | 2.214 | 0.753 | 1.645 | 0.923 | model | met |
+| stray word-line pulses, inputs only inside the setup and hold window (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row in every word | met |
+| PRE to EVAL gap (ns, project row) | at least 0.1 | 0.158 | 0.271 | 0.110 | 0.204 | 0.137 | extracted row | met |
+| PRE to EVAL interlock (ns, project row) | at most 0.40 at ss_cold |  | 0.387 |  |  |  | extracted row | met |
+| model match delay (ns, project row) | at most 2.5 | 1.109 | 2.202 | 0.749 | 1.622 | 0.918 | model | met |
 | stretch: word errors at 0.95 V | 0 | | 0 | | | | extracted row | stretch, met |
-| stretch: match delay (ns) | at most 2.0 at ss_cold | | 2.204 | | | | extracted row | stretch, not met |
+| stretch: match delay (ns) | at most 2.0 at ss_cold |  | 2.209 |  |  |  | extracted row | stretch, not met |
 
-The model gives 4.25 pJ a search with every word missing and 1.58 pJ a
-write at tt. The drawn row passes DRC with zero errors and matches its
-schematic in LVS. It is 113.15 x 3.0 um in the array: sixteen cells of
-5.5 x 3.0 um in four segments, a 2.45 um gap after each segment for its SML
-reset and FML pull-down, and a 15.35 um row end. The self-test controller
-routes in a core of 178.08 x 173.88 um with 1,024 cells and catches all 608
-faults injected into the model. The power row binds at tt only. On the
-schematic with the plan's wire estimates the macro drew 317.5 uW at tt, and
-the drawn row's wiring adds about 140 uW (the Power record gives the split
-and what would close the row). The datasheet has the curves, the timing and
-the energy at every corner, and the crossings of the supply, temperature and
-passive ranges and the three-row tile are recorded in Runs outside CI.
+The refill swing is read from PRE falling until the MML precharge turns on
+again, so it includes the droop after the evaluate window. The model gives
+3.99 pJ a search with every word missing and 1.83 pJ a write at tt, against
+3.97 pJ a search that the array testbench draws. The drawn row passes DRC with
+zero errors and matches its schematic in LVS. It is 123.35 x 3.0 um in the
+array: sixteen cells of 6.0 x 3.0 um in four segments, a 2.45 um gap after
+each segment for its SML reset and FML pull-down, and a 17.55 um row end.
+Its extracted X nodes carry 0.96 fF of wiring each, its SMLs 4.0 to 4.5 fF,
+its FML 11.9 fF, and its MML 53.4 fF in all. The self-test controller routes
+in a core of 178.08 x 173.88 um with 1,024 cells and catches all 608 faults
+injected into the model. The power row binds at tt only. It is met on the
+redrawn row with 0.8 um FML pull-downs, but the third revision's budget of
+375 uW is not (the Power record gives the split). The datasheet
+has the curves, the timing and the energy at every corner, and the
+crossings of the supply, temperature and passive ranges and the three-row
+tile are recorded in Runs outside CI.
 
-That run ended `SIGNOFF OPEN` for the macro (only the power row open) and
-`SIGNOFF PASS` for the word row, with all four planted faults caught. It
-took 28.4 minutes of wall time on this 8-core machine: 1,669 s and 213.2
-core-minutes for signoff/peatag.toml, 23 s and 1.2 core-minutes for
-signoff/peatag_word.toml. Each array corner took 24.0 to 25.4 minutes on one
-core against its 45-minute limit, each model run about 60 s (its three
-decks side by side), the self-test testbenches 18 s and the flow about 3
-minutes on 2 cores. Earlier clean-clone runs took 28.0 minutes (45631a6),
-29.2 minutes (38d06c4) and 30.9 minutes (3130560, whose model testbench ran
-its three decks one after another). Only the model's figures moved
-between those runs: its delays by up to 0.6% and its write energy by about
-5% (Design notes, Write energy of the model not repeatable).
-`signoff run --release`, run in the project's own folder on the circuits of
-45631a6 right after its clean-clone run, ends `SIGNOFF PASS` for the word row and
-`SIGNOFF FAIL` for the macro, whose only failed item is the power row
-(459.8 uW at tt, open without an out-of-reach record); the lock check and all
-three of the macro's planted faults pass in it.
+That run ended `SIGNOFF PASS` for both configurations, with all four planted
+faults caught, the open list holding only the project's own rows
+(keeper_charge, array_run_time, and peatag_core for the core that is not drawn
+yet). It took 41.8 minutes of wall time on this 8-core machine: 2,437 s and
+291.5 core-minutes for signoff/peatag.toml, 53 s and 2.8 core-minutes for
+signoff/peatag_word.toml. Each array corner took 25.3 to 27.3 minutes on one
+core with the KLU solver against its 45-minute limit, and the word testbench
+ran 116 times at about 1 minute each. That is over the 30 minutes that CI aims
+at and over the 180 core-minutes that keep a 2-core host inside CI's 120
+minutes (open item array_run_time). The clean-clone run of 1a29c6f before it
+lost mismatch sample 32 at ss_cold to a solver stop, which the word
+testbench's 100 ps step limit cures (Design notes, Word testbench run time).
+`signoff run --release` on signoff/peatag_word.toml ends `SIGNOFF PASS`; it
+was not run on the macro.
 
 ![The drawn word row](doc/peatag_word_layout.png)
 
@@ -130,10 +134,15 @@ draws the datasheet's curves from the folders of the last `make signoff`.
 `make power` runs the short power testbench, eight all-miss searches of the
 whole macro at tt with the key alternating between complements, outside the
 sign-off. It takes about 4 minutes and prints the power of each block group
-and the total over the last five cycles. On the circuits of commit 036f55b it
-read 459.5 uW where the array testbench reads 459.8 uW. `make crossings`,
-`make tile` and `make keeper` make the runs recorded in doc/runs.rst, and
-`make layout` draws the word row in Magic under build/layout.
+and the total over the last five cycles. On the circuits of commit c28b7ca it
+read 396.8 uW where the array testbench of the clean-clone run reads 397.1 uW.
+`make crossings`, `make tile` and `make keeper` make the runs recorded in
+doc/runs.rst, and `make layout` draws the word row in Magic under
+build/layout. `make word_loads` extracts the drawn row and writes the word
+testbench's generated load words (build/word_loads.spice, and the model's
+build/model_loads.spice), and `make word_caps` prints the extracted wiring of
+X, the SMLs, the FML and the MML against the plan's budget, failing while a
+node is over it (the SMLs and the FML are).
 
 ## Repository
 
@@ -142,7 +151,8 @@ read 459.5 uW where the array testbench reads 459.8 uW. `make crossings`,
 | `xschem/` | leaf cells: cam_cell, sml_reset, mml_pre, fml, sl_drv, bl_drv, data_latch, capture_latch |
 | `layout/` | the Magic script that draws the word row, its twin row end and the three-row tile |
 | `spice/` | hand-written levels above the leaves: peatag_word, peatag_timing, peatag_io, peatag |
-| `benches/` | ngspice testbenches: word (the critical word with real drivers and loads), array (the whole macro), row (the drawn row alone), power (the whole macro, all-miss searches only), tile (three drawn rows) and the model's two block decks, and the array pattern generator with its output |
+| `benches/` | ngspice testbenches: word (the critical word with real drivers, its capture latch and the worst column's loads), array (the whole macro), row (the drawn row alone), power (the whole macro, all-miss searches only), tile (three drawn rows) and the model's two block decks, the generator of the word testbench's load words, and the array pattern generator with its output |
+| `scripts/` | the plots of the documents and the printout of the row's extracted wiring |
 | `measure/` | post-processing of the testbench waveforms into figures, the model testbench and the controller's testbench runner |
 | `model/` | the timed SystemVerilog model of the macro and its Icarus testbench of the word searches |
 | `rtl/`, `tb/` | the march self-test controller and its testbenches |
