@@ -670,7 +670,8 @@ gave, for the PRE detector in front of the nor2_2:
 
 The detector is now a minimum inverter and a minimum nand, which keeps 4 ps
 on the interlock and 10 ps on the gap, moves no charge the nand2b_2 did not,
-and shortens the ss_cold match delay by 8 ps. The planted interlock fault now
+and shortens the ss_cold match delay by 8 ps. With the later 100 ps step limit the clean-clone run of bf9c927 read
+0.387 ns at ss_cold and 0.110 ns at ff_hot. The planted interlock fault now
 feeds PRESET into the inverter and reads a gap of 0.057 ns at ff_hot.
 
 Word testbench run time
