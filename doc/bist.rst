@@ -170,15 +170,16 @@ after the falling edge. The flow must constrain these outputs against the
 falling edge of ``clk``, with an output delay of 0.5 ns for setup and -0.3 ns
 for hold.
 
-MATCH changes 0.6 to 1.5 ns after the rising edge that ends a search and
-holds until the same time after the next rising edge. The controller samples
-it into 16 registers on the falling edge of ``clk``, in the middle of that
-window, which leaves about 3.5 ns of setup and 5.6 ns of hold. Note that the
-kit's library has no falling-edge flip-flop, so synthesis maps these
-registers onto rising-edge flip-flops behind a clock inverter. The compare
-from those registers to the rising-edge registers is a half-cycle path of
-5 ns. For the flow, MATCH has an input delay of 1.5 ns (maximum) and 0.6 ns
-(minimum) from the rising edge.
+MATCH changes 0.51 to 1.71 ns after the rising edge that ends a search
+(datasheet, Timing, with one sg13g2_inv_1 on each MATCH) and holds until the
+same time after the next rising edge. The controller samples it into 16
+registers on the falling edge of ``clk``, in the middle of that window, which
+leaves about 3.3 ns of setup and 5.5 ns of hold. Note that the kit's library
+has no falling-edge flip-flop, so synthesis maps these registers onto
+rising-edge flip-flops behind a clock inverter. The compare from those
+registers to the rising-edge registers is a half-cycle path of 5 ns. For the
+flow, MATCH has an input delay of 2.5 ns (maximum) and 0.3 ns (minimum) from
+the rising edge.
 
 ``rst_n`` acts at once on every register, so asserting it drives RST_N low
 and WE and SE to zero at any time, also inside the macro's input window. The

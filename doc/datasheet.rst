@@ -135,10 +135,10 @@ every corner.
      - DIN, ADDR, WE, SE
    * - MATCH valid after CLK rising
      - 1.71 ns at ss_cold (1.06 ns at tt, 0.74 ns at ff_hot)
-     - latest MATCH edge of the array testbench, worst corner
+     - latest MATCH edge of the array testbench, worst corner, one sg13g2_inv_1 on each MATCH
    * - MATCH held after CLK rising
      - 0.51 ns at ff_hot (0.70 ns at tt)
-     - earliest MATCH edge of the array testbench, any corner
+     - earliest MATCH edge of the array testbench, any corner, one sg13g2_inv_1 on each MATCH
 
 The MATCH figures are read from the array testbench's waveforms at every
 corner (scripts/plot_datasheet.py, on the run named below). The self-test controller
