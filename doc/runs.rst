@@ -495,3 +495,11 @@ In the clean-clone run of .ci/run on bf9c927, with KLU on every run of the
 macro's configuration, the five array corners took 25.3 to 27.3 minutes each
 beside the word testbench's 116 runs, and the whole run 41.8 minutes and
 291.5 core-minutes for signoff/peatag.toml (open item ``array_run_time``).
+
+In the clean-clone run of .ci/run on 90814b5, a change to documents alone
+on the same circuits and benches, with the 8-core host otherwise idle, the
+five array corners took 15.5 to 16.2 minutes each (read from the times of
+their run folders) beside the word testbench's 111 run folders, and
+signoff/peatag.toml took 1,473 s and 171.7 core-minutes as .ci/run printed
+them. The same benches thus take 1.7 times as many core-minutes on a loaded
+host as on an idle one.
